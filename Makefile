@@ -41,7 +41,21 @@ $(BUILD)/sizing/sbcs.txt: sizing/sbcs_sizes.tcl sizing/acm.tcl sizing/sbcs.cfg
 # Sequencer co-simulation library
 # ------------------------------------------------------------------------------
 
+NGSPICE    ?= ngspice
+COSIM_RTL  := rtl/wake_seq.sv rtl/wake_seq_cosim.sv
+
 cosim: $(BUILD)/cosim/wake_seq_cosim.so
+
+# vlnggen names its output after the first argument that ends in .v, so the
+# wrapper is linked in under that name and Verilator is told it is
+# SystemVerilog. The script exits 0 even when the build fails, hence the test.
+$(BUILD)/cosim/wake_seq_cosim.so: $(COSIM_RTL)
+	rm -rf $(@D)
+	@mkdir -p $(@D)
+	ln -s $(abspath rtl/wake_seq_cosim.sv) $(@D)/wake_seq_cosim.v
+	cd $(@D) && $(NGSPICE) vlnggen -- -sv -Wall --top-module wake_seq_cosim \
+	    $(abspath rtl/wake_seq.sv) wake_seq_cosim.v
+	@test -s $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
