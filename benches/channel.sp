@@ -1,0 +1,53 @@
+* ==============================================================================
+* channel.sp  Whole channel woken by the sequencer, then amplifying
+* ==============================================================================
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../build/netlist/sbcs.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/ota.spice
+.include ../build/netlist/fb_caps.spice
+.include ../build/netlist/pseudo_res.spice
+.include ../build/netlist/fast_settle.spice
+.include ../build/netlist/level_shift.spice
+.include ../spice/ecg_channel.spice
+.include electrodes.inc
+.include seq_harness.inc
+
+.param vdd=1.2 vddd=1.2
+.param bench_cm=0.6 offset=0.3
+.param release=50u
+
+vdda  vdda 0 pwl(0 0 10u {vdd})
+vddd  vddd 0 pwl(0 0 10u {vddd})
+vclk  clkd 0 pulse(0 {vddd} 7.63u 20n 20n 15.239u 30.518u)
+rclk  clkd clk 1k
+vpdd  pdd  0 pwl(0 0 10u {vddd} {release} {vddd} {release + 20n} 0)
+rpd   pdd  pd 1k
+
+xseq  pd clk fs ready vddd 0 seq_harness
+
+* 1 mVpp differential at 40 Hz from 15 ms, on the 300 mV electrode offset
+vsp   sp 0 sin({bench_cm + offset/2} 0.25m 40 15m)
+vsn   sn 0 sin({bench_cm - offset/2} -0.25m 40 15m)
+xep   sp elp electrode
+xen   sn eln electrode
+
+xdut  vdda vddd 0 elp eln out vcm pd fs ecg_channel
+cload out 0 2p
+
+.control
+set num_threads=1
+save v(sp) v(sn) v(out) v(vcm) v(ready)
+tran 1u 65m 0 10u
+meas tran ready_rise when v(ready)=0.6 rise=1
+let t_ready_us = 1e6 * (ready_rise - 50u)
+echo "t_ready_us = $&t_ready_us"
+let vin = v(sp) - v(sn)
+let vout = v(out) - v(vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata channel_wave.txt vin vout
+.endc
+.end

@@ -1,0 +1,76 @@
+* ==============================================================================
+* pd.sp  Analog supply current in power-down, whole and by block
+* ==============================================================================
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../build/netlist/sbcs.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/ota.spice
+.include ../build/netlist/fb_caps.spice
+.include ../build/netlist/pseudo_res.spice
+.include ../build/netlist/fast_settle.spice
+.include ../build/netlist/level_shift.spice
+.include ../spice/ecg_channel.spice
+.include electrodes.inc
+
+.param vdd=1.2 vddd=1.2
+.param bench_cm=0.6 offset=0.3
+
+* ------------------------------------------------------------------------------
+* Whole channel: supplies ramp in 10 us with pd high, and pd stays high
+* ------------------------------------------------------------------------------
+
+vdda  vdda 0 pwl(0 0 10u {vdd})
+vddd  vddd 0 pwl(0 0 10u {vddd})
+vpdd  pdd  0 pwl(0 0 10u {vddd})
+rpd   pdd  pd 1k
+vfs   fsd  0 0
+rfs   fsd  fs 1k
+
+vsp   sp 0 dc {bench_cm + offset/2}
+vsn   sn 0 dc {bench_cm - offset/2}
+xep   sp elp electrode
+xen   sn eln electrode
+xdut  vdda vddd 0 elp eln out vcm pd fs ecg_channel
+cload out 0 2p
+
+* ------------------------------------------------------------------------------
+* The same blocks on supplies of their own, for the breakdown
+* ------------------------------------------------------------------------------
+
+vdda_sbcs   vs  0 pwl(0 0 10u {vdd})
+vdda_bias   vb  0 pwl(0 0 10u {vdd})
+vdda_amp    va  0 pwl(0 0 10u {vdd})
+vdda_shift  vl  0 pwl(0 0 10u {vdd})
+vpda        pda  0 pwl(0 0 10u {vdd})
+xlpd   vl vddd 0 pd pdx pdbx                     level_shift
+xlfs   vl vddd 0 fs fsx fsbx                     level_shift
+xsbcs  vs 0 pda 0 irefx                          sbcs
+xbias  vb 0 pda 0 irefb vcmb vbpb vbpcb vprb     bias
+xamp   va 0 pda 0 0 va va vprb vcmb elpb elnb outb      amp
+vbref  irefb 0 0
+vbelp  elpb 0 {bench_cm}
+vbeln  elnb 0 {bench_cm}
+coutb  outb 0 2p
+
+.control
+set num_threads=1
+tran 1u 3m
+meas tran idd_avg avg i(vdda) from=2m to=3m
+meas tran sbcs_avg avg i(vdda_sbcs) from=2m to=3m
+meas tran bias_avg avg i(vdda_bias) from=2m to=3m
+meas tran amp_avg avg i(vdda_amp) from=2m to=3m
+meas tran shift_avg avg i(vdda_shift) from=2m to=3m
+let idd_na = -1e9 * idd_avg
+let sbcs_na = -1e9 * sbcs_avg
+let bias_na = -1e9 * bias_avg
+let amp_na = -1e9 * amp_avg
+let shift_na = -1e9 * shift_avg
+echo "idd_na = $&idd_na"
+echo "idd_sbcs_na = $&sbcs_na"
+echo "idd_bias_na = $&bias_na"
+echo "idd_amp_na = $&amp_na"
+echo "idd_shifters_na = $&shift_na"
+.endc
+.end
