@@ -9,108 +9,133 @@
 .param vgate=0.42 ibias=0.25u
 
 * ------------------------------------------------------------------------------
-* Candidates, W/L = 75 at 100, 300 and 1000 um2
+* Candidates at W/L = 25: 100, 300 and 1000 um2
 * ------------------------------------------------------------------------------
-* Each device carries 0.25 uA from an ideal source whose node is held at AC
-* ground by 1 F, so the gate sees the pair's operating point (gate at vcm,
-* source at vcm - vgs). The drain current is read through a 0 V source and
-* turned into a voltage by a noiseless 1 MOhm transresistance.
+* Each device carries 0.25 uA from an ideal source held at AC ground by 1 F,
+* so gate and source sit where the pair does (gate at vcm). The drain current
+* is read through a 0 V source and a noiseless 1 MOhm transresistance. The nMOS
+* drain sits at its gate level, as the cascoded pair does; the pMOS drain sits
+* at an nMOS mirror diode.
 
 vsupply vdda 0 {vdd}
+vdhi vdhi 0 {vgate}
+vdlo vdlo 0 0.25
 
 vgn1 gn1 0 {vgate} ac 1
-xmn1 dn1 gn1 sn1 0 sg13_lv_nmos w=86.6u l=1.15u ng=9
+xmn1 dn1 gn1 sn1 0 sg13_lv_nmos w=50u l=2u ng=5
 isn1 sn1 0 {ibias}
 csn1 sn1 0 1
 vdn1 vdhi dn1 0
 hon1 on1 0 vdn1 1meg
 
 vgn2 gn2 0 {vgate} ac 1
-xmn2 dn2 gn2 sn2 0 sg13_lv_nmos w=150u l=2u ng=15
+xmn2 dn2 gn2 sn2 0 sg13_lv_nmos w=86.6u l=3.46u ng=9
 isn2 sn2 0 {ibias}
 csn2 sn2 0 1
 vdn2 vdhi dn2 0
 hon2 on2 0 vdn2 1meg
 
 vgn3 gn3 0 {vgate} ac 1
-xmn3 dn3 gn3 sn3 0 sg13_lv_nmos w=274u l=3.65u ng=28
+xmn3 dn3 gn3 sn3 0 sg13_lv_nmos w=158u l=6.32u ng=16
 isn3 sn3 0 {ibias}
 csn3 sn3 0 1
 vdn3 vdhi dn3 0
 hon3 on3 0 vdn3 1meg
 
 vgp1 gp1 0 {vgate} ac 1
-xmp1 dp1 gp1 sp1 sp1 sg13_lv_pmos w=86.6u l=1.15u ng=9
+xmp1 dp1 gp1 sp1 sp1 sg13_lv_pmos w=50u l=2u ng=5
 isp1 vdda sp1 {ibias}
 csp1 sp1 0 1
 vdp1 dp1 vdlo 0
 hop1 op1 0 vdp1 1meg
 
 vgp2 gp2 0 {vgate} ac 1
-xmp2 dp2 gp2 sp2 sp2 sg13_lv_pmos w=150u l=2u ng=15
+xmp2 dp2 gp2 sp2 sp2 sg13_lv_pmos w=86.6u l=3.46u ng=9
 isp2 vdda sp2 {ibias}
 csp2 sp2 0 1
 vdp2 dp2 vdlo 0
 hop2 op2 0 vdp2 1meg
 
 vgp3 gp3 0 {vgate} ac 1
-xmp3 dp3 gp3 sp3 sp3 sg13_lv_pmos w=274u l=3.65u ng=28
+xmp3 dp3 gp3 sp3 sp3 sg13_lv_pmos w=158u l=6.32u ng=16
 isp3 vdda sp3 {ibias}
 csp3 sp3 0 1
 vdp3 dp3 vdlo 0
 hop3 op3 0 vdp3 1meg
 
-* Drain levels of the pair in the amplifier: mirror diode for each type
-vdhi vdhi 0 0.6
-vdlo vdlo 0 0.25
-
 .control
 set num_threads=1
 op
 
-* Gate current, summed in magnitude over channel and overlaps (shot noise)
+* ------------------------------------------------------------------------------
+* Gate current at the operating point
+* ------------------------------------------------------------------------------
+* Summed in magnitude over source and drain sides, because each side makes
+* its own shot noise. vshot is that shot noise over 0.5 to 100 Hz at the
+* electrodes, for both inputs of a pair on 10 pF input capacitors.
+let q = 1.602e-19
+let band = 1/0.5 - 1/100
+let cin = 10e-12
+
 let ig = abs(@n.xmn1.nsg13_lv_nmos[igs]) + abs(@n.xmn1.nsg13_lv_nmos[igd])
 let v = ig * 1e15
-echo "ig_nmos_100_fa = $&v"
+echo "ig_fa_n1 = $&v"
+let v = sqrt(2 * 2 * q * ig * band) / (2 * pi * cin) * 1e6
+echo "vshot_pair_uv_n1 = $&v"
 let ig = abs(@n.xmn2.nsg13_lv_nmos[igs]) + abs(@n.xmn2.nsg13_lv_nmos[igd])
 let v = ig * 1e15
-echo "ig_nmos_300_fa = $&v"
+echo "ig_fa_n2 = $&v"
+let v = sqrt(2 * 2 * q * ig * band) / (2 * pi * cin) * 1e6
+echo "vshot_pair_uv_n2 = $&v"
 let ig = abs(@n.xmn3.nsg13_lv_nmos[igs]) + abs(@n.xmn3.nsg13_lv_nmos[igd])
 let v = ig * 1e15
-echo "ig_nmos_1000_fa = $&v"
+echo "ig_fa_n3 = $&v"
+let v = sqrt(2 * 2 * q * ig * band) / (2 * pi * cin) * 1e6
+echo "vshot_pair_uv_n3 = $&v"
 let ig = abs(@n.xmp1.nsg13_lv_pmos[igs]) + abs(@n.xmp1.nsg13_lv_pmos[igd])
 let v = ig * 1e15
-echo "ig_pmos_100_fa = $&v"
+echo "ig_fa_p1 = $&v"
+let v = sqrt(2 * 2 * q * ig * band) / (2 * pi * cin) * 1e6
+echo "vshot_pair_uv_p1 = $&v"
 let ig = abs(@n.xmp2.nsg13_lv_pmos[igs]) + abs(@n.xmp2.nsg13_lv_pmos[igd])
 let v = ig * 1e15
-echo "ig_pmos_300_fa = $&v"
+echo "ig_fa_p2 = $&v"
+let v = sqrt(2 * 2 * q * ig * band) / (2 * pi * cin) * 1e6
+echo "vshot_pair_uv_p2 = $&v"
 let ig = abs(@n.xmp3.nsg13_lv_pmos[igs]) + abs(@n.xmp3.nsg13_lv_pmos[igd])
 let v = ig * 1e15
-echo "ig_pmos_1000_fa = $&v"
+echo "ig_fa_p3 = $&v"
+let v = sqrt(2 * 2 * q * ig * band) / (2 * pi * cin) * 1e6
+echo "vshot_pair_uv_p3 = $&v"
 
-* Gate capacitance and transconductance
+* ------------------------------------------------------------------------------
+* Gate capacitance and operating point
+* ------------------------------------------------------------------------------
 let v = @n.xmn1.nsg13_lv_nmos[cgg] * 1e15
-echo "cgg_nmos_100_ff = $&v"
+echo "cgg_ff_n1 = $&v"
 let v = @n.xmn2.nsg13_lv_nmos[cgg] * 1e15
-echo "cgg_nmos_300_ff = $&v"
+echo "cgg_ff_n2 = $&v"
 let v = @n.xmn3.nsg13_lv_nmos[cgg] * 1e15
-echo "cgg_nmos_1000_ff = $&v"
+echo "cgg_ff_n3 = $&v"
 let v = @n.xmp1.nsg13_lv_pmos[cgg] * 1e15
-echo "cgg_pmos_100_ff = $&v"
+echo "cgg_ff_p1 = $&v"
 let v = @n.xmp2.nsg13_lv_pmos[cgg] * 1e15
-echo "cgg_pmos_300_ff = $&v"
+echo "cgg_ff_p2 = $&v"
 let v = @n.xmp3.nsg13_lv_pmos[cgg] * 1e15
-echo "cgg_pmos_1000_ff = $&v"
-let v = @n.xmn2.nsg13_lv_nmos[gm] * 1e6
-echo "gm_nmos_300_us = $&v"
-let v = @n.xmp2.nsg13_lv_pmos[gm] * 1e6
-echo "gm_pmos_300_us = $&v"
-let v = 0.42 - v(sn2)
-echo "vgs_nmos_300_v = $&v"
-let v = v(sp2) - 0.42
-echo "vsg_pmos_300_v = $&v"
+echo "cgg_ff_p3 = $&v"
+let v = @n.xmn1.nsg13_lv_nmos[gm] * 1e6
+echo "gm_us_n1 = $&v"
+let v = @n.xmp1.nsg13_lv_pmos[gm] * 1e6
+echo "gm_us_p1 = $&v"
+let v = v(gn1) - v(sn1)
+echo "vgs_v_n1 = $&v"
+let v = v(sp1) - v(gp1)
+echo "vsg_v_p1 = $&v"
 
-* Spot noise at 10 Hz and noise over 0.5 to 100 Hz, one device each
+* ------------------------------------------------------------------------------
+* Spot noise at 10 Hz and noise over 0.5 to 100 Hz
+* ------------------------------------------------------------------------------
+* vint is one device; a pair has twice its power at the amplifier input.
 foreach dev n1 n2 n3 p1 p2 p3
   noise v(o$dev) vg$dev lin 1 10 10
   let v = inoise_spectrum * 1e9

@@ -20,7 +20,6 @@ vgp gp 0 0
 xmp 0 gp 0 0 sg13_lv_pmos w={wdev} l={ldev} ng=1
 
 vsupply vdda 0 {vdd}
-rsupply vdda 0 1meg
 
 .control
 set num_threads=1

@@ -15,13 +15,14 @@ module wake_seq #(
     localparam int unsigned LAST  = N_SETTLE + N_READY;
     localparam int unsigned WIDTH = $clog2(LAST + 1);
 
-    logic [1:0]       sync;
+    logic             run_meta;
+    logic             run;
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] count_next;
 
     // Cycles since release, held at LAST
     always_comb begin
-        if (!sync[1])
+        if (!run)
             count_next = '0;
         else if (count == WIDTH'(LAST))
             count_next = count;
@@ -31,19 +32,21 @@ module wake_seq #(
 
     // fs and ready are registered decodes of count_next, so fs is set on the
     // same edge as the second synchroniser flop and neither output can glitch.
-    // Every flop but sync[0] has a low D input while pd is released, so only
-    // sync[0] sees the asynchronous release.
+    // Every flop but run_meta has a low D input while pd is released, so only
+    // run_meta sees the asynchronous release.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
-            sync  <= '0;
-            count <= '0;
-            fs    <= 1'b0;
-            ready <= 1'b0;
+            run_meta <= 1'b0;
+            run      <= 1'b0;
+            count    <= '0;
+            fs       <= 1'b0;
+            ready    <= 1'b0;
         end else begin
-            sync  <= {sync[0], 1'b1};
-            count <= count_next;
-            fs    <= sync[0] && (count_next < WIDTH'(N_SETTLE));
-            ready <= (count_next == WIDTH'(LAST));
+            run_meta <= 1'b1;
+            run      <= run_meta;
+            count    <= count_next;
+            fs       <= run_meta && (count_next < WIDTH'(N_SETTLE));
+            ready    <= (count_next == WIDTH'(LAST));
         end
     end
 

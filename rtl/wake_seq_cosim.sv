@@ -2,8 +2,9 @@
 // wake_seq_cosim.sv  Vector wrapper of wake_seq for d_cosim
 // ==============================================================================
 
-// vlnggen sorts scalar ports by name, so the ports are one vector each way:
-// d_in is {pd, clk} and d_out is {ready, fs}, most significant bit first.
+// vlnggen takes the ports in the order of Verilator's header, which need not
+// be the source order, so there is one vector each way. d_cosim maps the
+// instance's first node to the most significant bit: [pd clk] and [ready fs].
 module wake_seq_cosim (
     input  logic [1:0] d_in,
     output logic [1:0] d_out

@@ -47,12 +47,12 @@ C {lab_pin.sym} 480 0 0 0 {name=l_mp0_g lab=vbp}
 C {lab_pin.sym} 520 30 0 0 {name=l_mp0_d lab=np0}
 C {lab_pin.sym} 520 0 0 0 {name=l_mp0_b lab=vdda}
 T {current-source unit, 100 nA at i_f near 3; the OTA copies it} 560 -10 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 120 0 0 {name=MPC0 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 120 0 0 {name=MPC0 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 90 0 0 {name=l_mpc0_s lab=np0}
 C {lab_pin.sym} 480 120 0 0 {name=l_mpc0_g lab=vbpc}
 C {lab_pin.sym} 520 150 0 0 {name=l_mpc0_d lab=vbp}
 C {lab_pin.sym} 520 120 0 0 {name=l_mpc0_b lab=vdda}
-T {cascode, same unit so its VSG tracks the copies} 560 110 0 0 0.3 0.3 {}
+T {cascode, the same 8/4 um device as the OTA cascodes so the unit VSD matches theirs} 560 110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 240 0 0 {name=MP3 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 210 0 0 {name=l_mp3_s lab=vdda}
 C {lab_pin.sym} 480 240 0 0 {name=l_mp3_g lab=vbpc}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 480 1320 0 0 {name=l_mc7_g lab=pd}
 C {lab_pin.sym} 520 1350 0 0 {name=l_mc7_s lab=vss}
 C {lab_pin.sym} 520 1320 0 0 {name=l_mc7_b lab=vss}
 T {second of the stack} 560 1310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=MC8 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=MC8 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1410 0 0 {name=l_mc8_d lab=vcm}
 C {lab_pin.sym} 480 1440 0 0 {name=l_mc8_g lab=pd}
 C {lab_pin.sym} 520 1470 0 0 {name=l_mc8_s lab=vss}
