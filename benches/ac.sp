@@ -39,57 +39,62 @@ xdut  vdda vddd 0 elp eln out vcm pd fs ecg_channel
 cload out 0 2p
 
 * ------------------------------------------------------------------------------
-* Input-node current fixture
+* Switch fixture
 * ------------------------------------------------------------------------------
 
-* The OTA input, the switch and the pseudo-resistor ends that touch one input
-* node are copied here with the node held by a source at vcm, so the DC
-* current into a floating input can be read. The switch's far end sits 0.3 V
-* above or below vcm, the output extremes at which an NMOS switch would leak.
-xfsb    vdda 0 pdf pdbf ifref sbcs
-xfbias  vdda 0 pdf pdbf ifref fvcm fvbp fvbpc fvpr bias
-vpdf    pdf  0 0
-vpdbf   pdbf 0 {vdd}
-xfota   vdda 0 pdf pdbf fvbp fvbpc fin fout fout ota
-xfsw    vdda 0 pdf pdbf fvcm fsw fswout fswp fast_settle
-xfres   fres fvcm fvpr vdda pseudo_res
-vfin    fin   fvcm 0
-vfsw    fsw   fvcm 0
-vfres   fres  fvcm 0
+* A copy of the fast-settle cell, open, with its input terminals held at vcm
+* (a buffered copy of vcm) and its output terminal 0.3 V above or below, the output extremes at which
+* a plain NMOS switch would leak into the floating input.
+efvcm   fvcm   0 vcm 0 1
+xfsw    vdda 0 0 vdda fvcm fsw fswout fswp fast_settle
+vfsw    fsw    fvcm 0
+vfswp   fswp   fvcm 0
 vfswout fswout fvcm 0
-vfswp   fswp  fvcm 0
-cfout   fout 0 2p
+
+* The input nodes sit on teraohms, where Newton's method alone often fails;
+* these starting values near vcm let it converge at every corner.
+.nodeset v(xdut.xamp.inp)=0.4 v(xdut.xamp.inn)=0.4 v(out)=0.4 v(vcm)=0.4 v(xdut.vpr)=0.3
++ v(xdut.xbias.nd)=0.5
+
+* Femtoampere input currents need a tight absolute tolerance, and the 202
+* capacitor units need far more Newton steps than the default 100.
+.options itl1=20000 abstol=1e-16
 
 .control
 set num_threads=1
-save all
 
 * operating point of the amplifying state
 op
-let vcm_v = v(vcm)
-let out_v = v(out)
-echo "vcm_v = $&vcm_v"
-echo "out_dc_v = $&out_v"
+echo "vcm_v = $&v(vcm)"
+echo "out_dc_v = $&v(out)"
+echo "inp_dc_v = $&v(xdut.xamp.inp)"
+echo "inn_dc_v = $&v(xdut.xamp.inn)"
+echo "vpr_v = $&v(xdut.vpr)"
 
-* input-node current: gate, switch at +/-0.3 V and pseudo-resistor end
-let igate = abs(i(vfin))
-let ires = abs(i(vfres))
+* headroom: tail device, and the second-stage PMOS gate below vdda
+let tail_headroom_v = v(xdut.xamp.xota.tail)
+let gate2_headroom_v = v(vdda) - v(xdut.xamp.xota.x)
+echo "tail_headroom_v = $&tail_headroom_v"
+echo "gate2_headroom_v = $&gate2_headroom_v"
+
+* Input-node current: at DC the pseudo-resistor carries everything that
+* flows into the floating node (gate, switch and junction currents)
+let iin_p_fa = 1e15 * abs(@n.xdut.xamp.xresp.xm1.nsg13_lv_nmos[ids])
+let iin_n_fa = 1e15 * abs(@n.xdut.xamp.xresn.xm1.nsg13_lv_nmos[ids])
+let iin_fa = (iin_p_fa + iin_n_fa + abs(iin_p_fa - iin_n_fa)) / 2
+echo "iin_p_fa = $&iin_p_fa"
+echo "iin_n_fa = $&iin_n_fa"
+echo "iin_fa = $&iin_fa"
+
+* switch leakage with the output at vcm +/- 0.3 V
 alter vfswout dc = 0.3
 op
-let isw_high = abs(i(vfsw))
-let igate2 = abs(i(vfin))
+let iswitch_high_fa = 1e15 * abs(i(vfsw))
 alter vfswout dc = -0.3
 op
-let isw_low = abs(i(vfsw))
-let isw = max(isw_high, isw_low)
-let iin_fa = 1e15 * (igate + isw + ires)
-let igate_fa = 1e15 * igate
-let isw_fa = 1e15 * isw
-let ires_fa = 1e15 * ires
-echo "iin_fa = $&iin_fa"
-echo "igate_fa = $&igate_fa"
-echo "iswitch_fa = $&isw_fa"
-echo "ipseudo_fa = $&ires_fa"
+let iswitch_low_fa = 1e15 * abs(i(vfsw))
+let iswitch_fa = (op2.iswitch_high_fa + iswitch_low_fa + abs(op2.iswitch_high_fa - iswitch_low_fa)) / 2
+echo "iswitch_fa = $&iswitch_fa"
 alter vfswout dc = 0
 
 * closed-loop response
@@ -99,7 +104,7 @@ let gain_db = db(gain)
 let ota = v(out) / (v(xdut.xamp.inp) - v(xdut.xamp.inn))
 let ota_db = db(ota)
 meas ac gain_10hz_db find gain_db at=10
-meas ac gain_mid_db max gain_db from=1 to=100
+meas ac gain_mid_db max gain_db from=1 to=1k
 meas ac ota_gain_db find ota_db at=1
 meas ac ota_gain_10hz_db find ota_db at=10
 let corner_level = gain_mid_db - 3

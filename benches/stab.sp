@@ -28,8 +28,8 @@ xsbcs  vdda 0 pd pdb iref                   sbcs
 xbias  vdda 0 pd pdb iref vcm vbp vbpc vpr  bias
 xota   vdda 0 pd pdb vbp vbpc inp inn ox    ota
 xcaps  elp eln inp inn out vcm              fb_caps
-xresn  inn out vpr vdda                     pseudo_res
-xresp  inp vcm vpr vdda                     pseudo_res
+xresn  inn out vpr 0                        pseudo_res
+xresp  inp vcm vpr 0                        pseudo_res
 xfast  vdda 0 fs pdb vcm inn out inp        fast_settle
 
 * Loop probe (voltage and current injection at the OTA output)
@@ -48,6 +48,14 @@ vsn   sn 0 dc {bench_cm - offset/2}
 xep   sp elp electrode
 xen   sn eln electrode
 cload out 0 2p
+
+* The input nodes sit on teraohms, where Newton's method alone often fails;
+* these starting values near vcm let it converge at every corner.
+.nodeset v(inp)=0.4 v(inn)=0.4 v(out)=0.4 v(ox)=0.4 v(vcm)=0.4 v(vpr)=0.3 v(xbias.nd)=0.5
+
+* Femtoampere input currents need a tight absolute tolerance, and the 202
+* capacitor units need far more Newton steps than the default 100.
+.options itl1=20000 abstol=1e-16
 
 .control
 set num_threads=1

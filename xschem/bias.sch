@@ -6,10 +6,10 @@ S {}
 E {}
 T {bias.sch  Bias mirrors, vcm buffer and pseudo-resistor gate bias} -600 -400 0 0 0.6 0.6 {}
 T {In power-down the PMOS gates are clamped to vdda and the NMOS gates to vss.
-vpr is clamped to vss instead: the replica then starts from full conduction
-and settles downward quickly, where a start from vdda would take seconds
-through the picoampere replica current. The replica source is vcm, which is
-held at vss in power-down, so this clamp opens no current path.} -600 -360 0 0 0.4 0.4 {}
+vpr drives NMOS gates, so it is clamped to vss with the others. It then
+recharges through the 36 pA replica current after release, which takes
+tens of milliseconds. Until then the pseudo-resistors are off and the inputs
+simply hold the charge that fast settle left on them.} -600 -360 0 0 0.4 0.4 {}
 C {iopin.sym} -560 0 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -560 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 80 0 0 {name=p3 lab=pd}
@@ -117,20 +117,53 @@ C {lab_pin.sym} 20 870 0 0 {name=l_mnr1_s lab=vss}
 C {lab_pin.sym} 20 840 0 0 {name=l_mnr1_b lab=vss}
 T {diode of the 1:1 sink mirror; a small S keeps its VGS above zero at fast_hot} 60 830 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MNR2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l_mnr2_d lab=vpr}
+C {lab_pin.sym} 20 930 0 0 {name=l_mnr2_d lab=np}
 C {lab_pin.sym} -20 960 0 0 {name=l_mnr2_g lab=nr1}
 C {lab_pin.sym} 20 990 0 0 {name=l_mnr2_s lab=vss}
 C {lab_pin.sym} 20 960 0 0 {name=l_mnr2_b lab=vss}
-T {same unit as MNR1, sinks the replica current} 60 950 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 840 0 0 {name=MPRR l=1u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 810 0 0 {name=l_mprr_s lab=vcm}
-C {lab_pin.sym} 480 840 0 0 {name=l_mprr_g lab=vpr}
-C {lab_pin.sym} 520 870 0 0 {name=l_mprr_d lab=vpr}
-C {lab_pin.sym} 520 840 0 0 {name=l_mprr_b lab=vcm}
-T {replica, S 300 against 0.015 per pseudo-resistor device, body on its source
-while the pseudo-resistors sit on vdda; the body effect and the S ratio together
-bring 2.5 nA down to a few femtoamperes per device at zero VDS} 560 830 0 0 0.3 0.3 {}
+T {same unit as MNR1, 2.4 nA out of the PMOS divider diode} 60 950 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 720 0 0 {name=MPD l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 690 0 0 {name=l_mpd_s lab=vdda}
+C {lab_pin.sym} 480 720 0 0 {name=l_mpd_g lab=np}
+C {lab_pin.sym} 520 750 0 0 {name=l_mpd_d lab=np}
+C {lab_pin.sym} 520 720 0 0 {name=l_mpd_b lab=vdda}
+T {S 1 diode of the 1:67 PMOS divider; PMOS keeps picoampere copies above its leakage floor} 560 710 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 840 0 0 {name=MPS l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 810 0 0 {name=l_mps_s lab=vdda}
+C {lab_pin.sym} 480 840 0 0 {name=l_mps_g lab=np}
+C {lab_pin.sym} 520 870 0 0 {name=l_mps_d lab=nd}
+C {lab_pin.sym} 520 840 0 0 {name=l_mps_b lab=vdda}
+T {S 0.015, about 36 pA into the replica drain, far above the follower's gate current} 560 830 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 960 0 0 {name=MNRR l=10u w=27u ng=180 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 930 0 0 {name=l_mnrr_d lab=nd}
+C {lab_pin.sym} 480 960 0 0 {name=l_mnrr_g lab=vpr}
+C {lab_pin.sym} 520 990 0 0 {name=l_mnrr_s lab=vcm}
+C {lab_pin.sym} 520 960 0 0 {name=l_mnrr_b lab=vss}
+T {replica with its source on vcm, 180 fingers of the 0.15 um pseudo-resistor
+unit, so each device carries about 0.2 pA at zero VDS. Its gate is servoed, not diode-connected: at zero VGS one finger already
+passes about 4 pA, so a diode could never bring the per-device current down to
+the 50 fA wanted. Equal finger widths matter, since a 1 um replica read four
+times the current, not 67, through the narrow-width threshold shift.} 560 950 0 0 0.3 0.3 {} 560 830 0 0 0.3 0.3 {}
 
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1080 0 0 {name=MNF1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1050 0 0 {name=l_mnf1_d lab=vcm}
+C {lab_pin.sym} 480 1080 0 0 {name=l_mnf1_g lab=nd}
+C {lab_pin.sym} 520 1110 0 0 {name=l_mnf1_s lab=nf1}
+C {lab_pin.sym} 520 1080 0 0 {name=l_mnf1_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 1080 0 0 {name=MNF2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 1050 0 0 {name=l_mnf2_d lab=nf1}
+C {lab_pin.sym} 630 1080 0 0 {name=l_mnf2_g lab=nd}
+C {lab_pin.sym} 670 1110 0 0 {name=l_mnf2_s lab=vpr}
+C {lab_pin.sym} 670 1080 0 0 {name=l_mnf2_b lab=vss}
+T {follower closing the replica loop, two series units so that its VGS keeps
+the replica drain above vcm. Its drain on vcm leaves no path from vdda in
+power-down.} 500 1130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 960 0 0 {name=MNFS l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 930 0 0 {name=l_mnfs_d lab=vpr}
+C {lab_pin.sym} 230 960 0 0 {name=l_mnfs_g lab=nr1}
+C {lab_pin.sym} 270 990 0 0 {name=l_mnfs_s lab=vss}
+C {lab_pin.sym} 270 960 0 0 {name=l_mnfs_b lab=vss}
+T {2.4 nA follower bias} 310 950 0 0 0.3 0.3 {}
 T {power-down clamps} 0 1100 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l_mc1_s lab=vdda}
@@ -167,13 +200,19 @@ C {lab_pin.sym} 520 1170 0 0 {name=l_mc6_d lab=vpr}
 C {lab_pin.sym} 480 1200 0 0 {name=l_mc6_g lab=pd}
 C {lab_pin.sym} 520 1230 0 0 {name=l_mc6_s lab=nc6}
 C {lab_pin.sym} 520 1200 0 0 {name=l_mc6_b lab=vss}
-T {long and stacked: its off leakage must stay far below the 4.5 pA on vpr} 560 1190 0 0 0.3 0.3 {}
+T {long and stacked: its off leakage must stay far below the 2.4 nA follower bias} 560 1190 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1320 0 0 {name=MC7 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1290 0 0 {name=l_mc7_d lab=nc6}
 C {lab_pin.sym} 480 1320 0 0 {name=l_mc7_g lab=pd}
 C {lab_pin.sym} 520 1350 0 0 {name=l_mc7_s lab=vss}
 C {lab_pin.sym} 520 1320 0 0 {name=l_mc7_b lab=vss}
 T {second of the stack} 560 1310 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MC9 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l_mc9_s lab=vdda}
+C {lab_pin.sym} -20 1800 0 0 {name=l_mc9_g lab=pdb}
+C {lab_pin.sym} 20 1830 0 0 {name=l_mc9_d lab=np}
+C {lab_pin.sym} 20 1800 0 0 {name=l_mc9_b lab=vdda}
+T {divider gate to vdda} 60 1790 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=MC8 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1410 0 0 {name=l_mc8_d lab=vcm}
 C {lab_pin.sym} 480 1440 0 0 {name=l_mc8_g lab=pd}

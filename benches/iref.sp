@@ -1,0 +1,48 @@
+SBCS reference current and line sensitivity
+* ==============================================================================
+* iref.sp  SBCS reference current and line sensitivity
+* ==============================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2 vddd=1.2
+
+.include ../build/netlist/sbcs.spice
+
+* ------------------------------------------------------------------------------
+* Supply and power-down, released
+* ------------------------------------------------------------------------------
+* pdb follows vdda during the sweep, or the vbp clamp would turn on at the top
+* of the range.
+vsupply vdda 0 {vdd}
+rpd     pd   0    1k
+rpdb    pdb  vdda 1k
+
+xdut vdda 0 pd pdb iref sbcs
+
+* ------------------------------------------------------------------------------
+* Load
+* ------------------------------------------------------------------------------
+* STAND-IN for the bias cell's input diode, not the bias cell itself: one
+* diode-connected sg13_lv_nmos of W = 1 um, L = 10 um.
+vload  iref  nload 0
+xload  nload nload 0 0 sg13_lv_nmos w=1u l=10u ng=1
+
+.control
+set num_threads=1
+
+op
+let iref_na = i(vload) * 1e9
+let idd_na = -i(vsupply) * 1e9
+echo "iref_na = $&iref_na"
+echo "idd_na = $&idd_na"
+
+dc vsupply 1.08 1.32 0.01
+meas dc i_low  find i(vload) at=1.08
+meas dc i_mid  find i(vload) at=1.2
+meas dc i_high find i(vload) at=1.32
+let line_pct_per_v = abs(i_high - i_low) / i_mid / 0.24 * 100
+echo "line_pct_per_v = $&line_pct_per_v"
+.endc
+.end

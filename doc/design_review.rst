@@ -1,0 +1,174 @@
+.. ==============================================================================
+.. design_review.rst  Review findings and the runs that cover them
+.. ==============================================================================
+
+===========================
+ECG Channel: Design Review
+===========================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through the plan and reported only faults they
+could show. The table below lists each finding with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+Benches are named as in ``signoff/ecg_channel.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 1 pA into a floating OTA input gives 77 GOhm in the pseudo-resistor
+       at 70 C, a 21 Hz high-pass corner and 33 dB at 10 Hz, plus 25 uVrms
+       of shot noise
+     - serious
+     - Input-node current held to 2 fA at typ and 20 fA at fast_hot, with
+       gate, switch and junction currents counted; input pair chosen from
+       the measured gate current density
+     - ``ac`` prints ``iin_fa`` and its parts at every corner; the
+       characterisation decks ``char/gate_leak.sp`` and ``char/flicker.sp``
+   * - R2
+     - An unbiased pseudo-resistor spreads 200 to 1500 times over corners
+       against a window of 50
+     - serious
+     - Gate bias vpr from a replica in the bias cell, fed from the reference
+     - ``ac`` prints ``hp_corner_hz`` at every corner
+   * - R3
+     - With 2 MOhm of switch resistance the fast-settle loop has 6 to 20
+       degrees of margin at slow_cold
+     - serious
+     - T switches under 100 kOhm, rppd nulling resistor, unity-gain
+       frequency 50 to 75 kHz with a 0.5 uA tail
+     - ``stab`` prints ``pm_settle_deg`` at every corner, with the real
+       switch and electrode model
+   * - R4
+     - Holding only out at vss makes the wake recharge differential, and the
+       electrode tail leaves about 20 mV at 500 us
+     - serious
+     - out and vcm held at vss by identical long NMOS devices
+     - ``wake`` prints ``out_error_mv`` against the 15 ms value
+   * - R5
+     - ready rose at about 340 us, before the output settled at 450 us
+     - serious
+     - ready six cycles after fs falls
+     - ``wake`` prints ``out_error_ready_mv`` and ``t_ready_us``; the
+       sequencer's own bench is not built yet (listed in ``signoff/pending``)
+   * - R6
+     - An edge-triggered kick leaves the core off after a slow ramp with pd low
+     - serious
+     - Current-sensing start-up, clamped in power-down
+     - ``startup`` covers the 10 ms and 1 us ramps, a ramp with pd high then
+       release, and a 1 us pd pulse, at every corner
+   * - R7
+     - The noise budget left out the noise gain and the pseudo-resistors and
+       reached 5.3 to 5.6 uVrms
+     - serious
+     - Terms budgeted at the OTA input and multiplied by the noise gain, with
+       a pseudo-resistor line and the corner near 0.1 Hz at typ
+     - ``noise`` at typ
+   * - R8
+     - The second-stage gate falls below 4 phi_t at fast_hot and the OTA
+       gain collapses to about 57 dB
+     - serious
+     - Second-stage gate at 0.17 V or more at fast_hot
+     - ``ac`` prints ``vgate2_v`` and ``ota_gain_db`` at every corner
+   * - R9
+     - A cascoded tail runs out of headroom at slow_cold with vcm at 0.55 V
+     - minor
+     - Single tail device, vcm 0.40 to 0.45 V at slow_cold from a PMOS
+       reference
+     - ``ac`` prints ``vcm_v`` and ``tail_headroom_v``
+   * - R10
+     - An NMOS switch with its gate at vss leaks about 1 pA when the output
+       sits at 0.15 V
+     - minor
+     - T switches with the midpoint held at vcm while open
+     - ``ac`` prints ``iswitch_fa`` with the far end at vcm +/- 0.3 V
+   * - R11
+     - Two series pseudo-resistor devices see 0.15 V each at full swing
+     - minor
+     - Four devices in series
+     - Full-scale 1 Hz transient at typ and fast_hot, not run yet (listed)
+   * - R12
+     - Cin and Cc need more capacitor area than planned
+     - minor
+     - 35,000 um2 of capacitors and a 350 x 300 um outline
+     - Area of the drawn macro, not drawn yet (listed)
+   * - R13
+     - A 72 dB OTA leaves 0.27 dB of gain error with beta = 1/126
+     - minor
+     - 74 dB OTA gain budget
+     - ``ac`` prints ``gain_10hz_db`` and ``ota_gain_db``
+   * - R14
+     - The co-simulated sequencer has no transistors, so its leakage reads low
+     - minor
+     - Routed netlist simulated as kit cells on vddd in the pd bench
+     - ``pd.vddd_leak_na``, pending until the flow exists (listed)
+   * - R15
+     - A sine applied right after ready carries the wake tails into the gain
+     - minor
+     - Sine from 15 ms, fitted with offset and slope over two whole periods
+     - ``channel`` and ``tests/sinefit.test``
+   * - R16
+     - With pd low during a supply ramp the channel can wake in fast settle
+     - minor
+     - pd high while a supply ramps, shifters that resolve to power-down,
+       fs gated with pdb in the fast-settle cell
+     - Icarus reset test of the sequencer, not built yet (listed)
+   * - R17
+     - An nMOS held at zero gate voltage leaks about a hundred times more
+       than a pMOS at 70 C
+     - serious
+     - Every path from vdda to vss holds an off PMOS or two stacked off NMOS
+     - ``pd`` at fast_hot prints each block's current
+
+2. Second review
+================
+
+A second reading of the plan found the three cases below. Each is held here
+with the change it brought.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The output error was taken only between 500 us and 15 ms, so an
+       output still drifting after fs release (4.5 fC of unbalanced switch
+       charge, 45 mV removed only by the pseudo-resistors) could pass at
+       19 mV while it sits 45 mV off for most of a second
+     - serious
+     - ``out_error_mv`` is the larger of the 500 us error and the largest
+       departure, from 500 us to 15 ms, from the amplifier's DC operating
+       point with fs low
+     - ``wake`` prints ``out_error_mv`` with its parts
+       ``out_error_500us_mv`` and ``out_error_dc_mv``
+   * - S2
+     - The vcm buffer's load falls about a hundredfold when the fast-settle
+       switches open, and no bench checked its stability
+     - serious
+     - The buffer carries a 1 pF floor on its output. The converter load on
+       vcm is 0 to 5 pF. Its phase margin is measured with fs open and
+       closed at both ends of that range and enters the worst of
+       ``pm_amp_deg`` and ``pm_settle_deg``
+     - ``stab`` prints ``pm_vcm_open_0p_deg`` to ``pm_vcm_closed_5p_deg``
+   * - S3
+     - A bench that starts with the 300 mV offset already on Cin hides the
+       electrode charge that fast settle must move when the electrodes are
+       attached in sleep, worth about 5.5 mV more output error
+     - serious
+     - The wake bench starts with no offset, applies it while pd is high,
+       then releases pd, in both polarities, and reports the worse
+     - ``wake``
