@@ -36,19 +36,19 @@ xdut  vdda vddd 0 elp eln out vcm pd fs ecg_channel
 cload out 0 2p
 
 * ------------------------------------------------------------------------------
-* The same blocks on supplies of their own, for the breakdown
+* The same blocks on supplies of their own, for the breakdown. The clamp
+* gates tunnel from pd at full vdda, so that current appears under the shifters.
 * ------------------------------------------------------------------------------
 
 vdda_sbcs   vs  0 pwl(0 0 10u {vdd})
 vdda_bias   vb  0 pwl(0 0 10u {vdd})
 vdda_amp    va  0 pwl(0 0 10u {vdd})
 vdda_shift  vl  0 pwl(0 0 10u {vdd})
-vpda        pda  0 pwl(0 0 10u {vdd})
-xlpd   vl vddd 0 pd pdx pdbx                     level_shift
+xlpd   vl vddd 0 pd pda pdba                     level_shift
 xlfs   vl vddd 0 fs fsx fsbx                     level_shift
-xsbcs  vs 0 pda 0 irefx                          sbcs
-xbias  vb 0 pda 0 irefb vcmb vbpb vbpcb vprb     bias
-xamp   va 0 pda 0 0 va va vprb vcmb elpb elnb outb      amp
+xsbcs  vs 0 pda pdba irefx                       sbcs
+xbias  vb 0 pda pdba irefb vcmb vbpb vbpcb vprb  bias
+xamp   va 0 pda pdba 0 va va vprb vcmb elpb elnb outb   amp
 vbref  irefb 0 0
 vbelp  elpb 0 {bench_cm}
 vbeln  elnb 0 {bench_cm}

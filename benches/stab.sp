@@ -61,6 +61,7 @@ cload out 0 2p
 set num_threads=1
 op
 let vdd_level = v(vdda)
+set vdd_value = "$&vdd_level"
 
 * ------------------------------------------------------------------------------
 * OTA loop by double injection (ac1 to ac4), then the vcm buffer (ac5 to ac8)
@@ -71,7 +72,7 @@ ac dec 40 1 100meg
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 1 100meg
-alter vfs dc = $&vdd_level
+alter vfs dc = $vdd_value
 alter iprobe ac = 0
 alter vprobe ac = 1
 ac dec 40 1 100meg
@@ -85,7 +86,7 @@ alter vfs dc = 0
 ac dec 40 1 100meg
 alter cconv 5p
 ac dec 40 1 100meg
-alter vfs dc = $&vdd_level
+alter vfs dc = $vdd_value
 alter cconv 1f
 ac dec 40 1 100meg
 alter cconv 5p
@@ -102,6 +103,7 @@ let loop_ph = 180/pi*cph(loop)
 meas ac ugf_amp_hz when loop_db=0 fall=1
 meas ac ph_amp find loop_ph when loop_db=0 fall=1
 let pm_ota_amp_deg = 180 + ph_amp
+set pm_ota_amp = "$&pm_ota_amp_deg"
 
 setplot ac4
 let loop = -1/(1 - 1/(2*(ac3.i(vprobe)*v(ox) - ac3.v(ox)*i(vprobe)) + ac3.v(ox) + i(vprobe)))
@@ -110,6 +112,7 @@ let loop_ph = 180/pi*cph(loop)
 meas ac ugf_settle_hz when loop_db=0 fall=1
 meas ac ph_settle find loop_ph when loop_db=0 fall=1
 let pm_ota_settle_deg = 180 + ph_settle
+set pm_ota_settle = "$&pm_ota_settle_deg"
 
 setplot ac5
 let loop = (v(vcm)/v(xbias.vref)) / (1 - v(vcm)/v(xbias.vref))
@@ -118,6 +121,7 @@ let loop_ph = 180/pi*cph(loop)
 meas ac ugf_vcm_open_0p_hz when loop_db=0 fall=1
 meas ac ph_vcm_open_0p find loop_ph when loop_db=0 fall=1
 let pm_vcm_open_0p_deg = 180 + ph_vcm_open_0p
+set pm_vcm_open_0p = "$&pm_vcm_open_0p_deg"
 
 setplot ac6
 let loop = (v(vcm)/v(xbias.vref)) / (1 - v(vcm)/v(xbias.vref))
@@ -126,6 +130,7 @@ let loop_ph = 180/pi*cph(loop)
 meas ac ugf_vcm_open_5p_hz when loop_db=0 fall=1
 meas ac ph_vcm_open_5p find loop_ph when loop_db=0 fall=1
 let pm_vcm_open_5p_deg = 180 + ph_vcm_open_5p
+set pm_vcm_open_5p = "$&pm_vcm_open_5p_deg"
 
 setplot ac7
 let loop = (v(vcm)/v(xbias.vref)) / (1 - v(vcm)/v(xbias.vref))
@@ -134,6 +139,7 @@ let loop_ph = 180/pi*cph(loop)
 meas ac ugf_vcm_closed_0p_hz when loop_db=0 fall=1
 meas ac ph_vcm_closed_0p find loop_ph when loop_db=0 fall=1
 let pm_vcm_closed_0p_deg = 180 + ph_vcm_closed_0p
+set pm_vcm_closed_0p = "$&pm_vcm_closed_0p_deg"
 
 setplot ac8
 let loop = (v(vcm)/v(xbias.vref)) / (1 - v(vcm)/v(xbias.vref))
@@ -142,17 +148,26 @@ let loop_ph = 180/pi*cph(loop)
 meas ac ugf_vcm_closed_5p_hz when loop_db=0 fall=1
 meas ac ph_vcm_closed_5p find loop_ph when loop_db=0 fall=1
 let pm_vcm_closed_5p_deg = 180 + ph_vcm_closed_5p
+set pm_vcm_closed_5p = "$&pm_vcm_closed_5p_deg"
 
-echo "pm_ota_amp_deg = $&pm_ota_amp_deg"
-echo "pm_ota_settle_deg = $&pm_ota_settle_deg"
-echo "pm_vcm_open_0p_deg = $&pm_vcm_open_0p_deg"
-echo "pm_vcm_open_5p_deg = $&pm_vcm_open_5p_deg"
-echo "pm_vcm_closed_0p_deg = $&pm_vcm_closed_0p_deg"
-echo "pm_vcm_closed_5p_deg = $&pm_vcm_closed_5p_deg"
+echo "pm_ota_amp_deg = $pm_ota_amp"
+echo "pm_ota_settle_deg = $pm_ota_settle"
+echo "pm_vcm_open_0p_deg = $pm_vcm_open_0p"
+echo "pm_vcm_open_5p_deg = $pm_vcm_open_5p"
+echo "pm_vcm_closed_0p_deg = $pm_vcm_closed_0p"
+echo "pm_vcm_closed_5p_deg = $pm_vcm_closed_5p"
 
 * each row takes the worst loop that is closed in its state
-let pm_amp_deg = min(pm_ota_amp_deg, min(pm_vcm_open_0p_deg, pm_vcm_open_5p_deg))
-let pm_settle_deg = min(pm_ota_settle_deg, min(pm_vcm_closed_0p_deg, pm_vcm_closed_5p_deg))
+let amp = vector(3)
+let amp[0] = $pm_ota_amp
+let amp[1] = $pm_vcm_open_0p
+let amp[2] = $pm_vcm_open_5p
+let settle = vector(3)
+let settle[0] = $pm_ota_settle
+let settle[1] = $pm_vcm_closed_0p
+let settle[2] = $pm_vcm_closed_5p
+let pm_amp_deg = vecmin(amp)
+let pm_settle_deg = vecmin(settle)
 echo "pm_amp_deg = $&pm_amp_deg"
 echo "pm_settle_deg = $&pm_settle_deg"
 .endc

@@ -55,13 +55,25 @@ xdutn   vdda vddd 0 elpn elnn outn vcmn pd fs ecg_channel
 cloadp  outp 0 2p
 cloadn  outn 0 2p
 
-.control
+* Starting values for the awake operating point near vcm, and the Newton
+* steps that the teraohm input nodes need
+.nodeset v(xdutp.xamp.inp)=0.4 v(xdutp.xamp.inn)=0.4 v(outp)=0.4 v(vcmp)=0.4 v(xdutp.vpr)=0.3
++ v(xdutp.xbias.nd)=0.5 v(xdutn.xamp.inp)=0.4 v(xdutn.xamp.inn)=0.4 v(outn)=0.4 v(vcmn)=0.4
++ v(xdutn.vpr)=0.3 v(xdutn.xbias.nd)=0.5
+.options itl1=20000
+
 set num_threads=1
 
 * amplifier DC operating point, awake with fs low
 op
 let dc_p = v(outp) - v(vcmp)
 let dc_n = v(outn) - v(vcmn)
+set dc_p_value = "$&dc_p"
+set dc_n_value = "$&dc_n"
+let dc_p_mv = 1e3 * dc_p
+let dc_n_mv = 1e3 * dc_n
+echo "out_dc_p_mv = $&dc_p_mv"
+echo "out_dc_n_mv = $&dc_n_mv"
 
 save v(outp) v(vcmp) v(outn) v(vcmn) v(fs) v(ready) v(pd)
 save @n.xdutp.xbias.xmn0.nsg13_lv_nmos[ids] @n.xdutn.xbias.xmn0.nsg13_lv_nmos[ids]
@@ -90,18 +102,35 @@ meas tran out_p_ready find vop at=ready_rise
 meas tran out_n_ready find von at=ready_rise
 
 * largest departure from the DC operating point between 500 us and 15 ms
-let dev_p = abs(vop - dc_p)
-let dev_n = abs(von - dc_n)
+let dev_p = abs(vop - $dc_p_value)
+let dev_n = abs(von - $dc_n_value)
 meas tran dev_p_max max dev_p from=$&at_wake to=$&at_settled
 meas tran dev_n_max max dev_n from=$&at_wake to=$&at_settled
 
-let error_p = max(abs(out_p_wake - out_p_settled), dev_p_max)
-let error_n = max(abs(out_n_wake - out_n_settled), dev_n_max)
-let out_error_mv = 1e3 * max(error_p, error_n)
-let out_error_ready_mv = 1e3 * max(abs(out_p_ready - out_p_settled), abs(out_n_ready - out_n_settled))
-let step_error_mv = 1e3 * max(abs(out_p_wake - out_p_settled), abs(out_n_wake - out_n_settled))
-let dc_error_mv = 1e3 * max(dev_p_max, dev_n_max)
-let iref_error_pct = 100 * max(abs(iref_p_wake / iref_p_settled - 1), abs(iref_n_wake / iref_n_settled - 1))
+* worst of the parts; ngspice's max() takes one vector, so each worst is
+* the largest element of a vector of the candidates
+let errors = vector(4)
+let errors[0] = abs(out_p_wake - out_p_settled)
+let errors[1] = abs(out_n_wake - out_n_settled)
+let errors[2] = dev_p_max
+let errors[3] = dev_n_max
+let out_error_mv = 1e3 * vecmax(errors)
+let steps = vector(2)
+let steps[0] = errors[0]
+let steps[1] = errors[1]
+let step_error_mv = 1e3 * vecmax(steps)
+let devs = vector(2)
+let devs[0] = dev_p_max
+let devs[1] = dev_n_max
+let dc_error_mv = 1e3 * vecmax(devs)
+let readys = vector(2)
+let readys[0] = abs(out_p_ready - out_p_settled)
+let readys[1] = abs(out_n_ready - out_n_settled)
+let out_error_ready_mv = 1e3 * vecmax(readys)
+let irefs = vector(2)
+let irefs[0] = abs(iref_p_wake / iref_p_settled - 1)
+let irefs[1] = abs(iref_n_wake / iref_n_settled - 1)
+let iref_error_pct = 100 * vecmax(irefs)
 let t_fs_high_us = 1e6 * (fs_rise - release_s)
 let t_fs_low_us = 1e6 * (fs_fall - release_s)
 let t_ready_us = 1e6 * (ready_rise - release_s)

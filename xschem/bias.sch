@@ -28,18 +28,37 @@ C {lab_pin.sym} 20 30 0 0 {name=l_mn0_s lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l_mn0_b lab=vss}
 T {mirror unit, i_f near 0.6 at 10 nA} 60 -10 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MN1 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 90 0 0 {name=l_mn1_d lab=vbp}
+C {lab_pin.sym} 20 90 0 0 {name=l_mn1_d lab=n1c}
 C {lab_pin.sym} -20 120 0 0 {name=l_mn1_g lab=iref}
 C {lab_pin.sym} 20 150 0 0 {name=l_mn1_s lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l_mn1_b lab=vss}
 T {ten units, 100 nA into the vbp branch} 60 110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MN2 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 210 0 0 {name=l_mn2_d lab=vbpc}
+C {lab_pin.sym} 20 210 0 0 {name=l_mn2_d lab=n2c}
 C {lab_pin.sym} -20 240 0 0 {name=l_mn2_g lab=iref}
 C {lab_pin.sym} 20 270 0 0 {name=l_mn2_s lab=vss}
 C {lab_pin.sym} 20 240 0 0 {name=l_mn2_b lab=vss}
 T {ten units, 100 nA into the vbpc diode} 60 230 0 0 0.3 0.3 {}
 
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 120 0 0 {name=MN1C l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 90 0 0 {name=l_mn1c_d lab=vbp}
+C {lab_pin.sym} 230 120 0 0 {name=l_mn1c_g lab=vref}
+C {lab_pin.sym} 270 150 0 0 {name=l_mn1c_s lab=n1c}
+C {lab_pin.sym} 270 120 0 0 {name=l_mn1c_b lab=vss}
+T {cascode from vref. In power-down it stacks a second off NMOS under vbp,
+which the clamp holds at vdda; a lone 10 um mirror device leaked 17 nA there at fast_hot} 310 110 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 240 0 0 {name=MN2C l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 210 0 0 {name=l_mn2c_d lab=vbpc}
+C {lab_pin.sym} 230 240 0 0 {name=l_mn2c_g lab=vref}
+C {lab_pin.sym} 270 270 0 0 {name=l_mn2c_s lab=n2c}
+C {lab_pin.sym} 270 240 0 0 {name=l_mn2c_b lab=vss}
+T {cascode, as MN1C} 310 230 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1560 0 0 {name=MC10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1530 0 0 {name=l_mc10_d lab=vref}
+C {lab_pin.sym} 480 1560 0 0 {name=l_mc10_g lab=pd}
+C {lab_pin.sym} 520 1590 0 0 {name=l_mc10_s lab=vss}
+C {lab_pin.sym} 520 1560 0 0 {name=l_mc10_b lab=vss}
+T {cascode gate to vss} 560 1550 0 0 0.3 0.3 {}
 T {PMOS wide-swing cascode} 500 -120 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MP0 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l_mp0_s lab=vdda}
@@ -177,31 +196,32 @@ C {lab_pin.sym} -20 1320 0 0 {name=l_mc2_g lab=pdb}
 C {lab_pin.sym} 20 1350 0 0 {name=l_mc2_d lab=vbpc}
 C {lab_pin.sym} 20 1320 0 0 {name=l_mc2_b lab=vdda}
 T {vbpc to vdda} 60 1310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MC3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MC3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 0 {name=l_mc3_d lab=iref}
 C {lab_pin.sym} -20 1440 0 0 {name=l_mc3_g lab=pd}
 C {lab_pin.sym} 20 1470 0 0 {name=l_mc3_s lab=vss}
 C {lab_pin.sym} 20 1440 0 0 {name=l_mc3_b lab=vss}
-T {mirror gate to vss, long so its off leakage stays below 1 % of 10 nA} 60 1430 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MC4 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror gate to vss; minimum area, since every clamp gate tunnels from pd at 1.32 V} 60 1430 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MC4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l_mc4_d lab=nma}
 C {lab_pin.sym} -20 1560 0 0 {name=l_mc4_g lab=pd}
 C {lab_pin.sym} 20 1590 0 0 {name=l_mc4_s lab=vss}
 C {lab_pin.sym} 20 1560 0 0 {name=l_mc4_b lab=vss}
 T {buffer mirror gate to vss} 60 1550 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MC5 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MC5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 0 {name=l_mc5_d lab=nr1}
 C {lab_pin.sym} -20 1680 0 0 {name=l_mc5_g lab=pd}
 C {lab_pin.sym} 20 1710 0 0 {name=l_mc5_s lab=vss}
 C {lab_pin.sym} 20 1680 0 0 {name=l_mc5_b lab=vss}
-T {3 nA diode gate to vss, long for low off leakage} 60 1670 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MC6 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.4 nA diode gate to vss, minimum area} 60 1670 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MC6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 0 {name=l_mc6_d lab=vpr}
 C {lab_pin.sym} 480 1200 0 0 {name=l_mc6_g lab=pd}
 C {lab_pin.sym} 520 1230 0 0 {name=l_mc6_s lab=nc6}
 C {lab_pin.sym} 520 1200 0 0 {name=l_mc6_b lab=vss}
-T {long and stacked: its off leakage must stay far below the 2.4 nA follower bias} 560 1190 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1320 0 0 {name=MC7 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked: its off leakage must stay far below the 2.4 nA follower bias;
+minimum length, since a 10 um clamp pair drew 13 nA of gate current from pd at fast_hot} 560 1190 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1320 0 0 {name=MC7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1290 0 0 {name=l_mc7_d lab=nc6}
 C {lab_pin.sym} 480 1320 0 0 {name=l_mc7_g lab=pd}
 C {lab_pin.sym} 520 1350 0 0 {name=l_mc7_s lab=vss}
