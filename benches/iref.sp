@@ -9,6 +9,7 @@ SBCS reference current and line sensitivity
 .param vdd=1.2 vddd=1.2
 
 .include ../build/netlist/sbcs.spice
+.include ../build/netlist/bias.spice
 
 * ------------------------------------------------------------------------------
 * Supply and power-down, released
@@ -22,12 +23,13 @@ rpdb    pdb  vdda 1k
 xdut vdda 0 pd pdb iref sbcs
 
 * ------------------------------------------------------------------------------
-* Load
+* Load: the bias cell, through a bench ammeter at its input
 * ------------------------------------------------------------------------------
-* STAND-IN for the bias cell's input diode, not the bias cell itself: one
-* diode-connected sg13_lv_nmos of W = 1 um, L = 10 um.
 vload  iref  nload 0
-xload  nload nload 0 0 sg13_lv_nmos w=1u l=10u ng=1
+xbias  vdda 0 pd pdb nload vcm vbp vbpc vpr bias
+
+.nodeset v(xbias.nd)=0.5 v(vpr)=0.3 v(vcm)=0.4
+.options itl1=20000
 
 .control
 set num_threads=1

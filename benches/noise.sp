@@ -50,10 +50,5 @@ let vin_uvrms = 1e6 * inoise_total
 let vout_uvrms = 1e6 * onoise_total
 echo "vin_uvrms = $&vin_uvrms"
 echo "vout_uvrms = $&vout_uvrms"
-setplot noise1
-let density = inoise_spectrum
-meas noise density_10hz find density at=10
-let vin_density_10hz_nv = 1e9 * density_10hz
-echo "vin_density_10hz_nv = $&vin_density_10hz_nv"
 .endc
 .end

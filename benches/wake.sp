@@ -62,6 +62,8 @@ cloadn  outn 0 2p
 + v(xdutn.vpr)=0.3 v(xdutn.xbias.nd)=0.5
 .options itl1=20000
 
+.control
+
 set num_threads=1
 
 * amplifier DC operating point, awake with fs low

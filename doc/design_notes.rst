@@ -1,0 +1,273 @@
+.. ==============================================================================
+.. design_notes.rst  Characterisation, sizing decisions and design failures
+.. ==============================================================================
+
+=========================
+ECG Channel: Design Notes
+=========================
+
+1. Device characterisation
+==========================
+
+1.1 Sheet specific current
+--------------------------
+
+``char/isq.sp`` sweeps the gate of a W = 1 um, L = 10 um device in saturation.
+The peak of gm/I_D gives the slope factor n, and the current at two thirds of
+that peak is 3 I_S (Design of an Ultra-Low-Power Current Source, Section 2).
+The table below gives the results, from
+``signoff sim`` of the isq deck at each corner on the schematic.
+
+======== ============ ================= ================== ======= ===================
+Device   I_SQ typ     I_SQ fast_hot     I_SQ slow_cold     n typ   V_T0 typ / fast_hot
+======== ============ ================= ================== ======= ===================
+nMOS     198.3 nA     218.1 nA          184.6 nA           1.217   0.222 / 0.161 V
+pMOS     56.2 nA      70.7 nA           48.6 nA            1.207   0.363 / 0.294 V
+======== ============ ================= ================== ======= ===================
+
+A cross-check at i_f = 8 at typ gives 198.4 nA and 55.1 nA.
+
+1.2 Gate current
+----------------
+
+``char/gate_leak.sp`` measures the gate current of 20 x 10 um devices with
+drain, source and bulk grounded. The densities below are in fA/um2 at the
+gate voltage magnitudes shown.
+
+================== ======= ======= ======= ========
+Device, corner     0.2 V   0.3 V   0.4 V   0.6 V
+================== ======= ======= ======= ========
+nMOS, typ          112     529     1676    9998
+nMOS, fast_hot     1056    3740    10485   56412
+pMOS, typ          16      90      588     4516
+pMOS, fast_hot     175     929     3307    17178
+================== ======= ======= ======= ========
+
+At the input pair's own operating point (0.25 uA per side, gate at 0.42 V,
+W/L = 25) the order reverses, because the nMOS runs at a far lower gate-source
+voltage and its channel is only weakly inverted. The table below compares the
+candidates at typ, with ``char/flicker.sp`` giving the pair's flicker noise
+over 0.5 to 100 Hz at the OTA input.
+
+================== ================== ======================= ==========
+Candidate          Gate current (pA)  Pair flicker (uVrms)    Cgg (fF)
+================== ================== ======================= ==========
+nMOS 100 um2       0.26               4.6                     130
+nMOS 300 um2       0.58               2.7                     395
+nMOS 1000 um2      1.48               1.6                     1327
+pMOS 100 um2       9.0                7.5                     252
+pMOS 300 um2       15.5               4.4                     762
+pMOS 1000 um2      28.1               2.5                     2558
+================== ================== ======================= ==========
+
+At fast_hot the nMOS candidates draw 0.83, 1.98 and 5.4 pA and the pMOS ones
+37, 63 and 115 pA.
+
+1.3 Input pair choice
+---------------------
+
+No sg13_lv pair meets the input-node budget of 2 fA at typ and 20 fA at
+fast_hot. Tunnelling through the thin oxide sets a floor near 2.5 fA/um2 for
+a weakly inverted nMOS at typ, about a hundred times the budget for any area
+that meets the flicker share. The model also gives the gate current its shot
+noise, and that noise grows with area while flicker falls. The 100 um2 nMOS
+pair (W/L = 25, L = 2 um) gives the lowest total of the three areas, 10.2
+uVrms of pair noise at the electrodes against 14.0 and 21.9 uVrms, so it was
+chosen as the best compromise. The consequences for the high-pass corner and
+the noise row are in Section 3.
+
+2. Sizing
+=========
+
+2.1 Current source
+------------------
+
+``sizing/sbcs_sizes.tcl`` solves the inversion-level equations of Design of
+an Ultra-Low-Power Current Source (Sections 3 to 5) with i_f2 = 3 and
+S4/S3 = 4, from the measured I_SQ. V_x is taken exactly from the ACM at
+i_f4 = 0.05 (59.3 mV, against 56.8 mV from the weak-inversion formula),
+which gives S2/S1 = 1.273. The chosen unit arrangements are solved forward
+again by the script and give 9.82 nA. ``make sizing`` reruns it.
+
+Two devices were added to the paper's circuit. M8c, an nMOS cascode gated
+from vg1, holds the drain of M8 at the gate voltage of M9, and M11 is the
+output copy. The four core branches draw about 40 nA plus the 10 nA output.
+
+2.2 Junction areas
+------------------
+
+Junction areas are not given by hand. The kit's sg13_lv subcircuits compute
+as, ad, ps and pd from w and ng when they are left at zero. A series unit
+inside a trapezoidal association then counts a full end diffusion on each
+side, which is pessimistic until the layout exists.
+
+3. Design failures
+==================
+
+Each entry gives what was seen, its cause and the fix. Figures come from
+``signoff sim signoff/ecg_channel.toml BENCH --corner CORNER --schematic``
+unless another command is named.
+
+3.1 Current source
+------------------
+
+Halo output conductance.
+  A 10 um long lv nMOS gains about 30 % of its current from 0.3 to 1.1 V of
+  VDS in weak inversion. With M8 as six series units the line sensitivity
+  was still 13.5 %/V. The fix is M8c (Section 2.1), which brought typ to
+  2.6 %/V.
+
+Clamp leakage at fast_hot.
+  A long nMOS at zero VGS leaks about 1 nA per um of width (W 10 um, L 10 um:
+  21 nA), and W 0.5 um, L 0.5 um clamps unbalanced M8 and M9. Every nMOS
+  clamp and the kick device are now pairs of minimum-length devices in
+  series, about 70 pA.
+
+Start-up fell into a low state.
+  The first kick released as soon as any mirrored current charged the sense
+  node. On a 10 ms ramp at typ it let go at 0.25 V and the core settled at
+  40 pA with the PTAT pair collapsed. The sense node now compares a copy of
+  the M7 current with a copy of the forward current of M3, so the kick holds
+  while V_x is below about 0.8 phi_t and leaves only leakage once the core
+  runs. Injecting the kick into vbn through a pMOS latched the core at
+  600 nA, because the kick current passed through M3 and fed the
+  comparison, so the kick pulls vbp down instead.
+
+Solver stall.
+  With a minimum-size NOR ngspice stopped at slow_cold on the 1 us ramp
+  (timestep too small at pd_b). The NOR uses 0.3 um devices and 10 fF wire
+  loads sit on pd and pdb.
+
+Weak-inversion diodes at fast_hot.
+  V_T0 falls to 0.161 V at ff and 70 C, so M4 and M9 sit at about one
+  phi_t of VDS. The current still lands at 11.8 nA because the two errors
+  partly cancel. Moving M4 and M9 to moderate inversion raised the
+  sensitivity to the sizing ratios about fifteenfold and left a stuck
+  low-current state, so it was not kept.
+
+3.2 OTA
+-------
+
+Weak sink unit.
+  The first nMOS unit (16/4 um, weak inversion) sat at 34 mV of VGS at
+  fast_hot. sg13_lv nMOS have Early voltages of only 1 to 3 V against 15 to
+  180 V for pMOS, so DIBL pushed the supply current to 2.6 uA and the
+  unity-gain frequency to 99 kHz. The units are now 2.5/10 um.
+
+Starved bias units.
+  A 2/4 um cascode at vbpc left the unit 70 mV of VSD and 87 nA. An 8/4 um
+  cascode gives 110 mV and 94 to 96 nA. The bias cell's own cascode MPC0 is
+  the same 8/4 um device.
+
+Power-down current of 25 nA at fast_hot.
+  Off nMOS conduct about 3 % of their weak-inversion on current, so the
+  cascode, pair and tail stack leaked 16 nA, the second-stage PMOS 5.6 nA,
+  and clamp gates tunnel about 4.5 nA/um2 at 1.32 V. A separate
+  strong-inversion tail unit, 5/1 um cascodes, a second-stage PMOS of W/L 40
+  and minimum-area clamps bring the OTA to 8.5 nA on vdda plus 2.5 nA of
+  gate current on pd.
+
+Drain-overlap tunnelling.
+  With the pair drains near vdda the input gates drew several pA through
+  the drain overlap. nMOS cascodes now hold the pair drains 0.10 to 0.14 V
+  above the tail, within 0.1 V of the gate.
+
+3.3 Pseudo-resistors and their bias
+-----------------------------------
+
+PMOS pseudo-resistors could not carry the gate current.
+  With four PMOS and a fixed gate bias, the OTA's gate current (0.3 pA at
+  typ) must flow from vcm into the floating input, and in that direction a
+  PMOS has vcm as its source and saturates at its forward current. The
+  inputs fell to 0.12 V. The pseudo-resistors are now NMOS, whose source is
+  then the floating node, so they conduct the gate current exponentially and
+  the inputs settle 10 to 50 mV below vcm.
+
+A diode-connected replica cannot set femtoampere currents.
+  An sg13_lv nMOS of W = 0.15 um, L = 10 um passes about 4 pA at zero VGS, so
+  a diode-connected replica can never bring the per-device current below
+  that. The replica gate is now servoed by a follower so that the replica,
+  180 fingers of the pseudo-resistor unit with its source on vcm, carries
+  36 pA at a negative VGS.
+
+Narrow-width shift.
+  A 1 um wide replica against the 0.15 um pseudo-resistor unit gave a
+  current ratio of 4, not 67, through the narrow-width threshold shift. The
+  replica is made of fingers of the same width.
+
+Servo starved by gate current.
+  With 0.46 pA in the replica the follower's own gate current held the servo
+  in a false state with vpr near vss. The replica current was raised to
+  36 pA, far above those gate currents.
+
+Servo out of regulation at fast_hot (open).
+  At fast_hot the two-unit follower needs less VGS than the replica's
+  drain headroom, so the replica drain sits at vcm and vpr rises. The
+  pseudo-resistors then conduct several picoamperes at zero VDS and the
+  high-pass corner moves to 134 Hz (``ac`` at fast_hot). A larger follower
+  bias or a longer follower stack is the next step. At slow_cold the
+  operating point of the whole channel still fails to converge in ``ac``.
+
+3.4 Bias cell
+-------------
+
+vcm from an nMOS diode was too low.
+  The VGS of the 10 nA nMOS mirror diode is only 0.16 V at typ. vcm is now
+  the VSG of a PMOS diode (0.5/10 um, body on its source) at 10 nA, which
+  gives 0.386 V at typ, 0.43 V at slow_cold and 0.33 V at fast_hot.
+
+Mirror leakage through the clamps in power-down.
+  The clamp holds vbp at vdda, and the lone 10 um NMOS mirror output under
+  it leaked 17 nA at fast_hot. The outputs are now cascoded from vref, so
+  two off NMOS stack under each clamped node.
+
+Clamp gate current.
+  Two 10 um long clamp devices on vpr drew 13 nA of gate current from pd at
+  fast_hot. All clamps driven by pd are now minimum area. The pd bench's
+  breakdown counts that current under the shifters, which drive pd.
+
+3.5 Sequencer and level shifter
+-------------------------------
+
+Hidden library name.
+  vlnggen names its output after the first argument ending in ``.v``. With
+  ``.sv`` sources alone it wrote a hidden file called ``.so``. The Makefile
+  links the wrapper in as ``wake_seq_cosim.v`` and passes ``-sv``, and
+  checks that the library exists, since vlnggen exits 0 on a failed build.
+
+Measures run twice.
+  Under ``ngspice -b`` a deck with ``.meas`` cards and a ``tran`` inside
+  ``.control`` runs the analysis twice, and every ``.meas ... param=`` fails
+  on the second pass. The benches measure inside ``.control`` only.
+
+Level shifter lost its power-up race.
+  A first version without output buffers powered up with out stuck at 0.26
+  to 0.29 V on a 1 us ramp at typ and slow_cold, because node a carried more
+  gate load than ab. Inverters now isolate the latch from its loads.
+
+vddd-sensing pull-up rejected.
+  A PMOS pull-up gated by vddd conducts 1.9 nA at fast_hot (0.15/10 um at
+  VGS = -0.24 V) and still 0.48 nA with four in series. nMOS off current
+  rises with length on this kit (1.1 nA/um at L = 0.13 um, 7.7 nA/um at
+  0.5 um, fast_hot), so the pull-downs are minimum-length stacks.
+
+vddd lost while out is low.
+  The shifter keeps out low until leakage flips it: 65 us at fast_hot,
+  0.49 ms at typ and 3.8 ms at slow_cold. Nothing can sense a missing vddd
+  without static current when vdda is above vddd, so the datasheet requires
+  pd high while either supply ramps.
+
+3.6 Benches
+-----------
+
+Operating point of the whole channel.
+  The op of the awake channel failed in gmin and source stepping whenever
+  the 202 capacitor units were present, and ngspice then fell back to a
+  short transient that left the output at the rail. The decks that need
+  the awake op set ``itl1=20000`` and nodesets near vcm, which converges at
+  typ and fast_hot.
+
+ngspice plot scoping.
+  Vectors made by ``let`` belong to the plot that was current, so a value
+  computed after ``op`` is gone once ``ac`` or ``tran`` has run. The decks
+  carry such values across analyses in ``set`` variables.
