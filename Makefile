@@ -10,9 +10,12 @@ CELLS      := sbcs bias ota fb_caps pseudo_res fast_settle level_shift
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sizing cosim test tcltest signoff main clean
+.PHONY: all setup netlist sizing cosim nodeset test tcltest signoff main clean
 
 all: netlist sizing cosim
+
+setup:
+	bash scripts/setup.sh
 
 # ------------------------------------------------------------------------------
 # Leaf cells, netlisted as subcircuits
@@ -58,25 +61,46 @@ $(BUILD)/cosim/wake_seq_cosim.so: $(COSIM_RTL)
 	@test -s $@
 
 # ------------------------------------------------------------------------------
+# Starting values for the awake operating point
+# ------------------------------------------------------------------------------
+
+# Rewrites the committed .nodeset files from the typical operating point of
+# the whole channel; run it after a change that moves that point far.
+NODESET_RUN := $(BUILD)/nodeset/run/spec/opdump/typ/run.log
+
+nodeset: all
+	@mkdir -p $(BUILD)/nodeset
+	printf 'include = "signoff/ecg_channel.toml"\n[[bench]]\nname = "opdump"\ndeck = "char/op_dump.sp"\n' \
+	    > $(BUILD)/nodeset/config.toml
+	signoff sim $(BUILD)/nodeset/config.toml opdump --corner typ --schematic --out $(BUILD)/nodeset/run
+	$(TCLSH) scripts/gen_nodeset.tcl $(NODESET_RUN) > benches/channel_typ.nodeset
+	$(TCLSH) scripts/gen_nodeset.tcl $(NODESET_RUN) xdut.xamp.= xdut.= out=out,ox vcm=vcm \
+	    elp=elp eln=eln > benches/stab_typ.nodeset
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff: all
+signoff:
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
-test: all tcltest signoff
+test: setup
+	$(MAKE) all
+	$(MAKE) tcltest
+	$(MAKE) signoff
 
 # ------------------------------------------------------------------------------
 # Main job: the channel wakes and amplifies at the typical corner
 # ------------------------------------------------------------------------------
 
-main: all
+main: setup
+	$(MAKE) all
 	signoff sim signoff/ecg_channel.toml wake --corner typ --schematic --out $(BUILD)/main/wake
 	signoff sim signoff/ecg_channel.toml channel --corner typ --schematic --out $(BUILD)/main/channel
 

@@ -28,11 +28,18 @@ xdut vdda 0 pd pdb iref sbcs
 vload  iref  nload 0
 xbias  vdda 0 pd pdb nload vcm vbp vbpc vpr bias
 
-.nodeset v(xbias.nd)=0.5 v(vpr)=0.3 v(vcm)=0.4
+.nodeset v(vpr)=0.28 v(vcm)=0.38
++ v(xdut.vbp)=0.85 v(xdut.vg1)=0.3 v(xdut.vg3)=0.15 v(xdut.vbn)=0.15
++ v(xdut.vw)=0.06 v(xdut.vx)=0.06 v(xdut.y)=0.16 v(xdut.sense)=1.1
++ v(xbias.vbp)=0.8 v(xbias.vbpc)=0.65 v(xbias.vref)=0.38 v(xbias.nd)=0.5
 .options itl1=20000
 
 .control
 set num_threads=1
+
+* Should Newton's method fail, the operating point comes from a transient
+* with the supplies ramped over 1 ms, long enough for the core to start.
+optran 1 1 1 1u 5m 1m
 
 op
 let iref_na = i(vload) * 1e9

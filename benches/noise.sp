@@ -32,10 +32,9 @@ xen   sn eln electrode
 xdut  vdda vddd 0 elp eln out vcm pd fs ecg_channel
 cload out 0 2p
 
-* The input nodes sit on teraohms, where Newton's method alone often fails;
-* these starting values near vcm let it converge at every corner.
-.nodeset v(xdut.xamp.inp)=0.4 v(xdut.xamp.inn)=0.4 v(out)=0.4 v(vcm)=0.4 v(xdut.vpr)=0.3
-+ v(xdut.xbias.nd)=0.5 v(xfbias.nd)=0.5 v(fvpr)=0.3
+* The input nodes sit on teraohms, where Newton's method alone often fails.
+* It converges from the typical operating point of the whole channel.
+.include channel_typ.nodeset
 
 * Femtoampere input currents need a tight absolute tolerance, and the 202
 * capacitor units need far more Newton steps than the default 100.

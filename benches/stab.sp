@@ -50,8 +50,8 @@ xen   sn eln electrode
 cload out 0 2p
 
 * The input nodes sit on teraohms, where Newton's method alone often fails;
-* these starting values near vcm let it converge at every corner.
-.nodeset v(inp)=0.4 v(inn)=0.4 v(out)=0.4 v(ox)=0.4 v(vcm)=0.4 v(vpr)=0.3 v(xbias.nd)=0.5
+* It converges from the typical operating point of the whole channel.
+.include stab_typ.nodeset
 
 * Femtoampere input currents need a tight absolute tolerance, and the 202
 * capacitor units need far more Newton steps than the default 100.
@@ -101,6 +101,7 @@ let loop = -1/(1 - 1/(2*(ac1.i(vprobe)*v(ox) - ac1.v(ox)*i(vprobe)) + ac1.v(ox) 
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac ugf_amp_hz when loop_db=0 fall=1
+set ugf_amp = "$&ugf_amp_hz"
 meas ac ph_amp find loop_ph when loop_db=0 fall=1
 let pm_ota_amp_deg = 180 + ph_amp
 set pm_ota_amp = "$&pm_ota_amp_deg"
@@ -110,6 +111,7 @@ let loop = -1/(1 - 1/(2*(ac3.i(vprobe)*v(ox) - ac3.v(ox)*i(vprobe)) + ac3.v(ox) 
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac ugf_settle_hz when loop_db=0 fall=1
+set ugf_settle = "$&ugf_settle_hz"
 meas ac ph_settle find loop_ph when loop_db=0 fall=1
 let pm_ota_settle_deg = 180 + ph_settle
 set pm_ota_settle = "$&pm_ota_settle_deg"
@@ -168,6 +170,14 @@ let settle[1] = $pm_vcm_closed_0p
 let settle[2] = $pm_vcm_closed_5p
 let pm_amp_deg = vecmin(amp)
 let pm_settle_deg = vecmin(settle)
+
+* A settle loop that crosses unity below 10 kHz means the switches never
+* closed at the operating point, and an amplifying loop below 100 Hz means a
+* dead amplifier: the figures are then void and read as zero margin.
+let valid_settle = $ugf_settle gt 10e3
+let valid_amp = $ugf_amp gt 100
+let pm_settle_deg = pm_settle_deg * valid_settle
+let pm_amp_deg = pm_amp_deg * valid_amp
 echo "pm_amp_deg = $&pm_amp_deg"
 echo "pm_settle_deg = $&pm_settle_deg"
 .endc

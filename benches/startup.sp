@@ -9,13 +9,14 @@ SBCS start-up from four supply and power-down sequences
 .param vdd=1.2 vddd=1.2
 
 .include ../build/netlist/sbcs.spice
+.include ../build/netlist/bias.spice
 
 * ------------------------------------------------------------------------------
 * Cases, each on its own copy with its own sources
 * ------------------------------------------------------------------------------
 * pd and pdb come through 1 kOhm with 20 ns edges. pdb follows the supply
-* wherever pd is low during a ramp. Each load is a STAND-IN for the bias
-* cell's input diode: one diode-connected sg13_lv_nmos, W = 1 um, L = 10 um.
+* wherever pd is low during a ramp. Each copy drives its own bias cell,
+* through a bench ammeter at the bias input.
 
 * 10 ms supply ramp, pd low
 vsupply_a vdda_a 0    pwl(0 0 10m {vdd})
@@ -25,7 +26,7 @@ rpd_a     pd_a   pd_a0  1k
 rpdb_a    pdb_a  pdb_a0 1k
 xa vdda_a 0 pd_a pdb_a iref_a sbcs
 vload_a iref_a nload_a 0
-xload_a nload_a nload_a 0 0 sg13_lv_nmos w=1u l=10u ng=1
+xbias_a vdda_a 0 pd_a pdb_a nload_a vcm_a vbp_a vbpc_a vpr_a bias
 
 * 1 us supply ramp, pd low
 vsupply_b vdda_b 0    pwl(0 0 1u {vdd})
@@ -35,7 +36,7 @@ rpd_b     pd_b   pd_b0  1k
 rpdb_b    pdb_b  pdb_b0 1k
 xb vdda_b 0 pd_b pdb_b iref_b sbcs
 vload_b iref_b nload_b 0
-xload_b nload_b nload_b 0 0 sg13_lv_nmos w=1u l=10u ng=1
+xbias_b vdda_b 0 pd_b pdb_b nload_b vcm_b vbp_b vbpc_b vpr_b bias
 
 * 1 us supply ramp with pd high, released at 500 us
 vsupply_c vdda_c 0    pwl(0 0 1u {vdd})
@@ -45,7 +46,7 @@ rpd_c     pd_c   pd_c0  1k
 rpdb_c    pdb_c  pdb_c0 1k
 xc vdda_c 0 pd_c pdb_c iref_c sbcs
 vload_c iref_c nload_c 0
-xload_c nload_c nload_c 0 0 sg13_lv_nmos w=1u l=10u ng=1
+xbias_c vdda_c 0 pd_c pdb_c nload_c vcm_c vbp_c vbpc_c vpr_c bias
 
 * 1 us pd pulse at 2 ms, after the cell has settled
 vsupply_d vdda_d 0    pwl(0 0 1u {vdd})
@@ -55,7 +56,7 @@ rpd_d     pd_d   pd_d0  1k
 rpdb_d    pdb_d  pdb_d0 1k
 xd vdda_d 0 pd_d pdb_d iref_d sbcs
 vload_d iref_d nload_d 0
-xload_d nload_d nload_d 0 0 sg13_lv_nmos w=1u l=10u ng=1
+xbias_d vdda_d 0 pd_d pdb_d nload_d vcm_d vbp_d vbpc_d vpr_d bias
 
 .control
 set num_threads=1

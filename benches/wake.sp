@@ -16,132 +16,135 @@
 .include seq_harness.inc
 
 .param vdd=1.2 vddd=1.2
-.param bench_cm=0.6 offset=0.3
+.param bench_cm=0.6 offset=0.3 polarity=1 awake=0
 .param release=0.5m
 
 * ------------------------------------------------------------------------------
 * Supplies, clock and pd, through 1 kOhm with 20 ns edges
 * ------------------------------------------------------------------------------
 
-vdda  vdda 0 pwl(0 0 10u {vdd})
-vddd  vddd 0 pwl(0 0 10u {vddd})
+* With awake = 1 every source starts at its awake value, which the operating
+* point takes; the transient runs with awake = 0 and starts from nothing.
+vdda  vdda 0 pwl(0 {awake*vdd} 10u {vdd})
+vddd  vddd 0 pwl(0 {awake*vddd} 10u {vddd})
 vclk  clkd 0 pulse(0 {vddd} 7.63u 20n 20n 15.239u 30.518u)
 rclk  clkd clk 1k
-vpdd  pdd  0 dc 0 pwl(0 0 10u {vddd} {release} {vddd} {release + 20n} 0)
+vpdd  pdd  0 pwl(0 0 10u {(1-awake)*vddd} {release} {(1-awake)*vddd} {release + 20n} 0)
 rpd   pdd  pd 1k
 
 xseq  pd clk fs ready vddd 0 seq_harness
 
 * ------------------------------------------------------------------------------
-* Two channels: the electrode offset is applied in sleep, in both polarities
+* Electrodes: the offset is applied in sleep
 * ------------------------------------------------------------------------------
 
 * The electrodes meet the channel with no offset; the offset rises over
 * 10 us at 100 us, while pd is still high, so fast settle must move the
-* offset charge through the electrodes after release.
-vcm_e   cm 0 {bench_cm}
-vofs    ofs 0 pwl(0 0 100u 0 110u {offset/2})
-epp     spp cm  ofs 0  1
-epn     snp cm  ofs 0 -1
-enp     spn cm  ofs 0 -1
-enn     snn cm  ofs 0  1
-xepp    spp elpp electrode
-xenp    snp elnp electrode
-xepn    spn elpn electrode
-xenn    snn elnn electrode
+* offset charge through the electrodes after release. The run is repeated
+* with the other polarity.
+vcm_e  cm 0 {bench_cm}
+vofs   ofs 0 pwl(0 {awake*offset/2} 100u {awake*offset/2} 110u {offset/2})
+ep     sp cm ofs 0 {polarity}
+en     sn cm ofs 0 {-polarity}
+xep    sp elp electrode
+xen    sn eln electrode
 
-xdutp   vdda vddd 0 elpp elnp outp vcmp pd fs ecg_channel
-xdutn   vdda vddd 0 elpn elnn outn vcmn pd fs ecg_channel
-cloadp  outp 0 2p
-cloadn  outn 0 2p
+xdut   vdda vddd 0 elp eln out vcm pd fs ecg_channel
+cload  out 0 2p
 
-* Starting values for the awake operating point near vcm, and the Newton
-* steps that the teraohm input nodes need
-.nodeset v(xdutp.xamp.inp)=0.4 v(xdutp.xamp.inn)=0.4 v(outp)=0.4 v(vcmp)=0.4 v(xdutp.vpr)=0.3
-+ v(xdutp.xbias.nd)=0.5 v(xdutn.xamp.inp)=0.4 v(xdutn.xamp.inn)=0.4 v(outn)=0.4 v(vcmn)=0.4
-+ v(xdutn.vpr)=0.3 v(xdutn.xbias.nd)=0.5
-.options itl1=20000
+* Starting values for the awake operating point (the typical one of the
+* whole channel), and the Newton steps that the teraohm input nodes need. The femtoampere
+* tolerance is set for the operating point only, since it would stall the
+* transient.
+.include channel_typ.nodeset
+.options itl1=100000
 
 .control
-
 set num_threads=1
-
-* amplifier DC operating point, awake with fs low
-op
-let dc_p = v(outp) - v(vcmp)
-let dc_n = v(outn) - v(vcmn)
-set dc_p_value = "$&dc_p"
-set dc_n_value = "$&dc_n"
-let dc_p_mv = 1e3 * dc_p
-let dc_n_mv = 1e3 * dc_n
-echo "out_dc_p_mv = $&dc_p_mv"
-echo "out_dc_n_mv = $&dc_n_mv"
-
-save v(outp) v(vcmp) v(outn) v(vcmn) v(fs) v(ready) v(pd)
-save @n.xdutp.xbias.xmn0.nsg13_lv_nmos[ids] @n.xdutn.xbias.xmn0.nsg13_lv_nmos[ids]
-tran 0.2u 15.6m 0 5u
-
 let release_s = 0.5m
 let at_wake = release_s + 500u
 let at_settled = release_s + 15m
-let vop = v(outp) - v(vcmp)
-let von = v(outn) - v(vcmn)
-let irp = @n.xdutp.xbias.xmn0.nsg13_lv_nmos[ids]
-let irn = @n.xdutn.xbias.xmn0.nsg13_lv_nmos[ids]
+let runs = 0
 
-meas tran out_p_wake find vop at=$&at_wake
-meas tran out_p_settled find vop at=$&at_settled
-meas tran out_n_wake find von at=$&at_wake
-meas tran out_n_settled find von at=$&at_settled
-meas tran iref_p_wake find irp at=$&at_wake
-meas tran iref_p_settled find irp at=$&at_settled
-meas tran iref_n_wake find irn at=$&at_wake
-meas tran iref_n_settled find irn at=$&at_settled
-meas tran fs_rise when v(fs)=0.6 rise=1
-meas tran fs_fall when v(fs)=0.6 fall=1
-meas tran ready_rise when v(ready)=0.6 rise=1
-meas tran out_p_ready find vop at=ready_rise
-meas tran out_n_ready find von at=ready_rise
+foreach sign 1 -1
+  * amplifier DC operating point, awake with fs low and the offset applied
+  alterparam polarity = $sign
+  alterparam awake = 1
+  reset
+  option abstol=1e-16
+  op
+  option abstol=1e-12
+  let dc_out = v(out) - v(vcm)
+  set dc_value = "$&dc_out"
 
-* largest departure from the DC operating point between 500 us and 15 ms
-let dev_p = abs(vop - $dc_p_value)
-let dev_n = abs(von - $dc_n_value)
-meas tran dev_p_max max dev_p from=$&at_wake to=$&at_settled
-meas tran dev_n_max max dev_n from=$&at_wake to=$&at_settled
+  alterparam awake = 0
+  reset
 
-* worst of the parts; ngspice's max() takes one vector, so each worst is
-* the largest element of a vector of the candidates
+  save v(out) v(vcm) v(fs) v(ready) @n.xdut.xbias.xmn0.nsg13_lv_nmos[ids]
+  tran 0.2u 15.6m 0 5u
+
+  let vo = v(out) - v(vcm)
+  let iref = @n.xdut.xbias.xmn0.nsg13_lv_nmos[ids]
+  meas tran out_wake find vo at=$&const.at_wake
+  meas tran out_settled find vo at=$&const.at_settled
+  meas tran iref_wake find iref at=$&const.at_wake
+  meas tran iref_settled find iref at=$&const.at_settled
+  meas tran fs_rise when v(fs)=0.6 rise=1
+  meas tran fs_fall when v(fs)=0.6 fall=1
+  meas tran ready_rise when v(ready)=0.6 rise=1
+  meas tran out_ready find vo at=ready_rise
+  let departure = abs(vo - $dc_value)
+  meas tran departure_max max departure from=$&const.at_wake to=$&const.at_settled
+
+  * this polarity's figures, kept across the next run in variables
+  let step = abs(out_wake - out_settled)
+  let ready_error = abs(out_ready - out_settled)
+  let iref_error = abs(iref_wake / iref_settled - 1)
+  set step_$sign = "$&step"
+  set departure_$sign = "$&departure_max"
+  set ready_$sign = "$&ready_error"
+  set iref_$sign = "$&iref_error"
+  set dc_$sign = "$dc_value"
+  set fs_rise_$sign = "$&fs_rise"
+  set fs_fall_$sign = "$&fs_fall"
+  set ready_rise_$sign = "$&ready_rise"
+  set iref_settled_$sign = "$&iref_settled"
+end
+
+* worst of both polarities; ngspice's max() takes one vector, so each worst
+* is the largest element of a vector of the candidates
 let errors = vector(4)
-let errors[0] = abs(out_p_wake - out_p_settled)
-let errors[1] = abs(out_n_wake - out_n_settled)
-let errors[2] = dev_p_max
-let errors[3] = dev_n_max
+let errors[0] = $step_1
+let errors[1] = $step_-1
+let errors[2] = $departure_1
+let errors[3] = $departure_-1
 let out_error_mv = 1e3 * vecmax(errors)
-let steps = vector(2)
-let steps[0] = errors[0]
-let steps[1] = errors[1]
-let step_error_mv = 1e3 * vecmax(steps)
-let devs = vector(2)
-let devs[0] = dev_p_max
-let devs[1] = dev_n_max
-let dc_error_mv = 1e3 * vecmax(devs)
-let readys = vector(2)
-let readys[0] = abs(out_p_ready - out_p_settled)
-let readys[1] = abs(out_n_ready - out_n_settled)
-let out_error_ready_mv = 1e3 * vecmax(readys)
-let irefs = vector(2)
-let irefs[0] = abs(iref_p_wake / iref_p_settled - 1)
-let irefs[1] = abs(iref_n_wake / iref_n_settled - 1)
-let iref_error_pct = 100 * vecmax(irefs)
-let t_fs_high_us = 1e6 * (fs_rise - release_s)
-let t_fs_low_us = 1e6 * (fs_fall - release_s)
-let t_ready_us = 1e6 * (ready_rise - release_s)
-let iref_settled_na = 1e9 * iref_p_settled
+let pair = vector(2)
+let pair[0] = $step_1
+let pair[1] = $step_-1
+let out_error_500us_mv = 1e3 * vecmax(pair)
+let pair[0] = $departure_1
+let pair[1] = $departure_-1
+let out_error_dc_mv = 1e3 * vecmax(pair)
+let pair[0] = $ready_1
+let pair[1] = $ready_-1
+let out_error_ready_mv = 1e3 * vecmax(pair)
+let pair[0] = $iref_1
+let pair[1] = $iref_-1
+let iref_error_pct = 100 * vecmax(pair)
+let out_dc_pos_mv = 1e3 * $dc_1
+let out_dc_neg_mv = 1e3 * $dc_-1
+let iref_settled_na = 1e9 * $iref_settled_1
+let t_fs_high_us = 1e6 * ($fs_rise_1 - release_s)
+let t_fs_low_us = 1e6 * ($fs_fall_1 - release_s)
+let t_ready_us = 1e6 * ($ready_rise_1 - release_s)
 
 echo "out_error_mv = $&out_error_mv"
-echo "out_error_500us_mv = $&step_error_mv"
-echo "out_error_dc_mv = $&dc_error_mv"
+echo "out_error_500us_mv = $&out_error_500us_mv"
+echo "out_error_dc_mv = $&out_error_dc_mv"
 echo "out_error_ready_mv = $&out_error_ready_mv"
+echo "out_dc_pos_mv = $&out_dc_pos_mv"
+echo "out_dc_neg_mv = $&out_dc_neg_mv"
 echo "iref_error_pct = $&iref_error_pct"
 echo "iref_settled_na = $&iref_settled_na"
 echo "t_fs_high_us = $&t_fs_high_us"

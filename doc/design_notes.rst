@@ -196,17 +196,23 @@ Narrow-width shift.
   replica is made of fingers of the same width.
 
 Servo starved by gate current.
-  With 0.46 pA in the replica the follower's own gate current held the servo
-  in a false state with vpr near vss. The replica current was raised to
-  36 pA, far above those gate currents.
+  With 0.46 pA and later 3.6 pA in the replica the operating point of the
+  whole channel no longer converged and fell back to a short transient with
+  vpr near vss. The replica current is 36 pA, far above the gate currents on
+  the servo node, and the replica is 180 fingers, so each pseudo-resistor
+  device carries about 0.2 pA at zero VDS.
 
-Servo out of regulation at fast_hot (open).
-  At fast_hot the two-unit follower needs less VGS than the replica's
-  drain headroom, so the replica drain sits at vcm and vpr rises. The
-  pseudo-resistors then conduct several picoamperes at zero VDS and the
-  high-pass corner moves to 134 Hz (``ac`` at fast_hot). A larger follower
-  bias or a longer follower stack is the next step. At slow_cold the
-  operating point of the whole channel still fails to converge in ``ac``.
+Servo out of regulation at fast_hot.
+  With 2.4 nA of follower bias the two-unit follower needed less VGS at
+  fast_hot than the replica's drain headroom, so the replica drain sat at vcm
+  and the high-pass corner moved to 134 Hz (``ac`` at fast_hot). Ten times
+  the follower bias (24 nA, drawn from vcm) keeps the replica in saturation.
+  With 720 replica fingers the corner fell further at fast_hot, but the
+  typical operating point stopped converging, so 180 fingers were kept.
+
+Operating point at slow_cold (open).
+  The awake operating point of the whole channel does not converge at
+  slow_cold in ``ac``, although the transient benches run there.
 
 3.4 Bias cell
 -------------
@@ -263,9 +269,18 @@ vddd lost while out is low.
 Operating point of the whole channel.
   The op of the awake channel failed in gmin and source stepping whenever
   the 202 capacitor units were present, and ngspice then fell back to a
-  short transient that left the output at the rail. The decks that need
-  the awake op set ``itl1=20000`` and nodesets near vcm, which converges at
-  typ and fast_hot.
+  short transient that left the output at the rail. Each unit's 55 mOhm
+  series resistance sits beside the teraohm input nodes, a conductance
+  range that Newton's method handles badly. The decks that need the awake
+  op set ``itl1=20000`` and start from the typical operating point of the
+  whole channel, ``benches/channel_typ.nodeset``, which
+  ``scripts/gen_nodeset.tcl`` writes from a run of ``char/op_dump.sp``.
+
+Fast settle closed by an altered source.
+  Closing fast settle with ``alter`` between analyses left the stability
+  bench at a wrong operating point, and the settle loop read as the
+  amplifying one. The bench now holds two copies of the amplifier, one
+  with fast settle open and one closed, solved in one operating point.
 
 ngspice plot scoping.
   Vectors made by ``let`` belong to the plot that was current, so a value

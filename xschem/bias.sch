@@ -6,9 +6,9 @@ S {}
 E {}
 T {bias.sch  Bias mirrors, vcm buffer and pseudo-resistor gate bias} -600 -400 0 0 0.6 0.6 {}
 T {In power-down the PMOS gates are clamped to vdda and the NMOS gates to vss.
-vpr drives NMOS gates, so it is clamped to vss with the others. It then
-recharges through the 36 pA replica current after release, which takes
-tens of milliseconds. Until then the pseudo-resistors are off and the inputs
+vpr drives NMOS gates, so it is clamped to vss with the others. After
+release the servo node nd charges from the 36 pA divider, which takes
+milliseconds. Until then the pseudo-resistors are off and the inputs
 simply hold the charge that fast settle left on them.} -600 -360 0 0 0.4 0.4 {}
 C {iopin.sym} -560 0 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -560 40 0 0 {name=p2 lab=vss}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 520 810 0 0 {name=l_mps_s lab=vdda}
 C {lab_pin.sym} 480 840 0 0 {name=l_mps_g lab=np}
 C {lab_pin.sym} 520 870 0 0 {name=l_mps_d lab=nd}
 C {lab_pin.sym} 520 840 0 0 {name=l_mps_b lab=vdda}
-T {S 0.015, about 36 pA into the replica drain, far above the follower's gate current} 560 830 0 0 0.3 0.3 {}
+T {S 0.015, about 36 pA into the replica drain, far above the gate currents on nd} 560 830 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 960 0 0 {name=MNRR l=10u w=27u ng=180 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 930 0 0 {name=l_mnrr_d lab=nd}
 C {lab_pin.sym} 480 960 0 0 {name=l_mnrr_g lab=vpr}
@@ -177,12 +177,12 @@ C {lab_pin.sym} 670 1080 0 0 {name=l_mnf2_b lab=vss}
 T {follower closing the replica loop, two series units so that its VGS keeps
 the replica drain above vcm. Its drain on vcm leaves no path from vdda in
 power-down.} 500 1130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 960 0 0 {name=MNFS l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 960 0 0 {name=MNFS l=10u w=1.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 930 0 0 {name=l_mnfs_d lab=vpr}
 C {lab_pin.sym} 230 960 0 0 {name=l_mnfs_g lab=nr1}
 C {lab_pin.sym} 270 990 0 0 {name=l_mnfs_s lab=vss}
 C {lab_pin.sym} 270 960 0 0 {name=l_mnfs_b lab=vss}
-T {2.4 nA follower bias} 310 950 0 0 0.3 0.3 {}
+T {ten units, 24 nA of follower bias: at fast_hot less left the replica drain at vcm and out of regulation} 310 950 0 0 0.3 0.3 {}
 T {power-down clamps} 0 1100 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l_mc1_s lab=vdda}
