@@ -154,7 +154,9 @@ with the change it brought.
        departure, from 500 us to 15 ms, from the amplifier's DC operating
        point with fs low
      - ``wake`` prints ``out_error_mv`` with its parts
-       ``out_error_500us_mv`` and ``out_error_dc_mv``
+       ``out_error_500us_mv`` and ``out_error_dc_mv``. The case held: at typ
+       the 500 us error is 5.6 mV but the output still sits 21.3 mV from
+       its DC operating point at 15 ms, so ``wake_out`` is missed there
    * - S2
      - The vcm buffer's load falls about a hundredfold when the fast-settle
        switches open, and no bench checked its stability
@@ -163,7 +165,8 @@ with the change it brought.
        vcm is 0 to 5 pF. Its phase margin is measured with fs open and
        closed at both ends of that range and enters the worst of
        ``pm_amp_deg`` and ``pm_settle_deg``
-     - ``stab`` prints ``pm_vcm_open_0p_deg`` to ``pm_vcm_closed_5p_deg``
+     - ``stab`` prints ``pm_vcm_open_0p_deg`` to ``pm_vcm_closed_5p_deg``,
+       92 to 97 degrees at typ
    * - S3
      - A bench that starts with the 300 mV offset already on Cin hides the
        electrode charge that fast settle must move when the electrodes are
