@@ -206,15 +206,31 @@ Servo out of regulation at fast_hot.
   With 2.4 nA of follower bias the two-unit follower needed less VGS at
   fast_hot than the replica's drain headroom, so the replica drain sat at vcm
   and the high-pass corner moved to 134 Hz (``ac`` at fast_hot). Ten times
-  the follower bias (24 nA, drawn from vcm) keeps the replica in saturation.
-  With 720 replica fingers the corner fell further at fast_hot, but the
+  the follower bias (24 nA, drawn from vcm) keeps the replica in saturation,
+  but the corner at fast_hot is still 13 Hz (``ac`` at fast_hot): the 1:67
+  PMOS divider delivers 124 pA there instead of 36 pA, and the per-device
+  current at zero VDS then exceeds the gate current. With 720 replica fingers the corner fell further at fast_hot, but the
   typical operating point stopped converging, so 180 fingers were kept.
 
 Operating point at slow_cold (open).
   The awake operating point of the whole channel does not converge at
   slow_cold in ``ac``, although the transient benches run there.
 
-3.4 Bias cell
+3.4 Wake-up
+-----------
+
+Output still drifting at 15 ms (open).
+  The wake bench measures the output error against the amplifier's DC
+  operating point as well as against its 15 ms value. At typ the output is
+  within 5.6 mV of the 15 ms value at 500 us, but the DC point lies 12 mV
+  from vcm and the output sits 21.3 mV from it at 15 ms in the negative
+  offset polarity (``wake`` at typ). Fast settle leaves both inputs at vcm,
+  while their DC levels lie 50 mV lower, set by the gate current through the
+  pseudo-resistors, and the two inputs' gate currents differ by about 13 fA.
+  The output then moves by that difference over the pseudo-resistor time
+  constant, about 0.1 s. At fast_hot the same error is 9.4 mV.
+
+3.5 Bias cell
 -------------
 
 vcm from an nMOS diode was too low.
@@ -232,7 +248,7 @@ Clamp gate current.
   fast_hot. All clamps driven by pd are now minimum area. The pd bench's
   breakdown counts that current under the shifters, which drive pd.
 
-3.5 Sequencer and level shifter
+3.6 Sequencer and level shifter
 -------------------------------
 
 Hidden library name.
@@ -263,7 +279,7 @@ vddd lost while out is low.
   without static current when vdda is above vddd, so the datasheet requires
   pd high while either supply ramps.
 
-3.6 Benches
+3.7 Benches
 -----------
 
 Operating point of the whole channel.
@@ -277,10 +293,17 @@ Operating point of the whole channel.
   ``scripts/gen_nodeset.tcl`` writes from a run of ``char/op_dump.sp``.
 
 Fast settle closed by an altered source.
-  Closing fast settle with ``alter`` between analyses left the stability
-  bench at a wrong operating point, and the settle loop read as the
-  amplifying one. The bench now holds two copies of the amplifier, one
-  with fast settle open and one closed, solved in one operating point.
+  Closing fast settle with ``alter`` between analyses once left the
+  stability bench at a wrong operating point, and the settle loop read as
+  the amplifying one with a 600 Hz crossing. Two copies of the amplifier in
+  one deck, one open and one closed, did not converge at all. The bench
+  keeps one copy and the ``alter``, starts from ``benches/stab_typ.nodeset``,
+  and voids a margin whose loop crosses unity below 10 kHz (settle) or
+  100 Hz (amplifying), so a wrong operating point reads as zero margin.
+
+Comparison in the control language.
+  ``let x = a > b`` in an ngspice control block redirects output to a file
+  named b; the comparison operator there is ``gt``.
 
 ngspice plot scoping.
   Vectors made by ``let`` belong to the plot that was current, so a value

@@ -78,7 +78,9 @@ Benches are named as in ``signoff/ecg_channel.toml``.
        gain collapses to about 57 dB
      - serious
      - Second-stage gate at 0.17 V or more at fast_hot
-     - ``ac`` prints ``vgate2_v`` and ``ota_gain_db`` at every corner
+     - ``ac`` prints ``gate2_headroom_v`` (the second stage is PMOS, so its
+       gate headroom is measured below vdda) and ``ota_gain_db`` at every
+       corner
    * - R9
      - A cascoded tail runs out of headroom at slow_cold with vcm at 0.55 V
      - minor

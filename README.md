@@ -37,19 +37,48 @@ while the channel wakes.
 
 ## 2. Results
 
-The table gives each row of the specification at the typical corner (tt,
-1.20 V, 27 C) on the schematic, from
-`signoff sim signoff/ecg_channel.toml BENCH --corner typ --schematic`.
-Rows that are not met at every corner stand in `signoff/pending` with their
-reasons.
+The table gives each row of the specification on the schematic at the three
+corners: typ (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
+(ff, 1.32 V, 70 C). Figures come from `signoff run signoff/ecg_channel.toml`
+(the run that `make test` makes), except the stab and wake figures at typ and
+fast_hot, which that run voids as a whole because their slow_cold runs fail.
+Those come from `signoff sim signoff/ecg_channel.toml BENCH --corner CORNER
+--schematic`. A dash means that the run gives no valid figure.
 
-| Row | Limit | Typical | Bench |
-|---|---|---|---|
-RESULTS_TABLE
+| Row | Limit | typ | slow_cold | fast_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| gain_10hz | 39 to 41 dB | 39.94 | - | 35.67 | ac | pending |
+| ota_gain | 58 dB min | 89.5 | - | 84.7 | ac | pending |
+| noise | 5 uVrms max | 13.9 | | | noise | pending |
+| phase_margin_amp | 45 deg min | 90.1 | - | 89.5 | stab | pending |
+| phase_margin_settle | 45 deg min | 65.0 | - | 81.1 | stab | pending |
+| iref | 7 to 14 nA | 9.68 | 8.85 | 11.77 | iref | met |
+| iref_line | 5 %/V max | 2.57 | 2.79 | 4.49 | iref | met on the schematic |
+| startup | 7 to 14 nA | 9.68 | 8.85 | 11.77 | startup | met |
+| wake_iref | 2 % max | 0.0004 | - | 0.0003 | wake | pending |
+| wake_out | 20 mV max | 21.3 | - | 9.4 | wake | pending |
+| pd_current | 50 nA max | | | 36.0 | pd | met |
+| active_power | 4.5 uW max | 2.85 | | | power | met |
+| function_typ | 39 to 41 dB | 40.04 | | | channel | met |
+| function | 39 to 41 dB | 40.04 | 39.62 | 39.72 | channel | met |
+| iref_mismatch (stretch) | 4 % max | 5.2 | | | iref | missed |
 
-Only `signoff run` decides whether the channel is signed off, and only its
-last line SIGNOFF PASS means signed off. At this stage the run ends in
-SIGNOFF OPEN, with every missed row listed in `signoff/pending`.
+The figures behind the design-review rows come from the same runs. The input
+nodes take 227 fA at typ and 197 fA at fast_hot, all but a few femtoamperes of
+it gate current of the input pair, against a budget of 2 and 20 fA. The
+high-pass corner is 1.3 Hz at typ and 13 Hz at fast_hot. vcm is 0.36 V at typ
+and 0.30 V at fast_hot. In power-down at fast_hot the current source draws
+0.8 nA, the bias cell 19.2 nA, the amplifier 10.8 nA and the shifters with the
+clamp gates they drive 5.2 nA. The sequencer raises fs 57 us, lowers it
+301 us and raises ready 484 us after pd falls.
+
+At slow_cold the awake operating point of the whole channel does not converge,
+so ac and stab give no valid figure there and the wake bench stops on its DC
+reference. The transient benches (channel, startup, and the wake transient)
+run at slow_cold. Every row that is not met at every corner stands in
+`signoff/pending` with its reason. Only `signoff run` decides whether the
+channel is signed off, and only its last line SIGNOFF PASS means signed off.
+This revision ends in SIGNOFF OPEN.
 
 ## 3. Ports
 
