@@ -99,10 +99,14 @@ test: setup
 # Main job: the channel wakes and amplifies at the typical corner
 # ------------------------------------------------------------------------------
 
+# Both benches run even when the first misses a row, and make then fails;
+# the rows still missed are listed in signoff/pending.
 main: setup
 	$(MAKE) all
-	signoff sim signoff/ecg_channel.toml wake --corner typ --schematic --out $(BUILD)/main/wake
-	signoff sim signoff/ecg_channel.toml channel --corner typ --schematic --out $(BUILD)/main/channel
+	status=0; \
+	signoff sim signoff/ecg_channel.toml wake --corner typ --schematic --out $(BUILD)/main/wake || status=1; \
+	signoff sim signoff/ecg_channel.toml channel --corner typ --schematic --out $(BUILD)/main/channel || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

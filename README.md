@@ -110,6 +110,11 @@ make main
 make test
 ```
 
+`make main` runs both benches even when one misses a row, and then exits
+with an error. At this revision it does so, because the wake bench misses
+the output-error row at typ (21.3 mV against 20 mV, listed in
+`signoff/pending`); the channel bench meets its row at 40.04 dB.
+
 The project needs these tools on the machine: `signoff` (the sign-off
 command, whose last line is SIGNOFF PASS only when everything is signed
 off), xschem, ngspice with its Verilator co-simulation script `vlnggen`,
