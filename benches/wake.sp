@@ -64,7 +64,6 @@ set num_threads=1
 let release_s = 0.5m
 let at_wake = release_s + 500u
 let at_settled = release_s + 15m
-let runs = 0
 
 foreach sign 1 -1
   * amplifier DC operating point, awake with fs low and the offset applied

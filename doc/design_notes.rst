@@ -16,7 +16,8 @@ ECG Channel: Design Notes
 The peak of gm/I_D gives the slope factor n, and the current at two thirds of
 that peak is 3 I_S (Design of an Ultra-Low-Power Current Source, Section 2).
 The table below gives the results, from
-``signoff sim`` of the isq deck at each corner on the schematic.
+``signoff sim CONFIG isq --corner CORNER --schematic`` with a configuration
+that includes ``signoff/ecg_channel.toml`` and adds the deck as bench isq.
 
 ======== ============ ================= ================== ======= ===================
 Device   I_SQ typ     I_SQ fast_hot     I_SQ slow_cold     n typ   V_T0 typ / fast_hot
@@ -31,7 +32,8 @@ A cross-check at i_f = 8 at typ gives 198.4 nA and 55.1 nA.
 ----------------
 
 ``char/gate_leak.sp`` measures the gate current of 20 x 10 um devices with
-drain, source and bulk grounded. The densities below are in fA/um2 at the
+drain, source and bulk grounded, run in the same way as the isq deck at typ
+and fast_hot. The densities below are in fA/um2 at the
 gate voltage magnitudes shown.
 
 ================== ======= ======= ======= ========
@@ -47,7 +49,7 @@ At the input pair's own operating point (0.25 uA per side, gate at 0.42 V,
 W/L = 25) the order reverses, because the nMOS runs at a far lower gate-source
 voltage and its channel is only weakly inverted. The table below compares the
 candidates at typ, with ``char/flicker.sp`` giving the pair's flicker noise
-over 0.5 to 100 Hz at the OTA input.
+over 0.5 to 100 Hz at the OTA input (typ, run in the same way).
 
 ================== ================== ======================= ==========
 Candidate          Gate current (pA)  Pair flicker (uVrms)    Cgg (fF)

@@ -219,7 +219,7 @@ C {lab_pin.sym} 520 1170 0 0 {name=l_mc6_d lab=vpr}
 C {lab_pin.sym} 480 1200 0 0 {name=l_mc6_g lab=pd}
 C {lab_pin.sym} 520 1230 0 0 {name=l_mc6_s lab=nc6}
 C {lab_pin.sym} 520 1200 0 0 {name=l_mc6_b lab=vss}
-T {stacked: its off leakage must stay far below the 2.4 nA follower bias;
+T {stacked: its off leakage must stay far below the 24 nA follower bias;
 minimum length, since a 10 um clamp pair drew 13 nA of gate current from pd at fast_hot} 560 1190 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1320 0 0 {name=MC7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1290 0 0 {name=l_mc7_d lab=nc6}
