@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval sinefit {
-    namespace export read_table fit window gain_db
+    namespace export read_table fit window gain_db residual check_working
 }
 
 # ------------------------------------------------------------------------------
@@ -162,6 +162,76 @@ proc sinefit::gain_db {input_fit output_fit} {
         error "sinefit: zero amplitude, no gain"
     }
     return [expr {20.0 * log10($output / $input)}]
+}
+
+# ------------------------------------------------------------------------------
+# Time-weighted rms of what the fit leaves
+# ------------------------------------------------------------------------------
+
+proc sinefit::residual {times values result frequency} {
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 8} {
+        error "sinefit: need at least 8 paired samples"
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set origin [lindex $times 0]
+    set amplitude [dict get $result amplitude]
+    set phase [dict get $result phase]
+    set offset [dict get $result offset]
+    set slope [dict get $result slope]
+    set sine [expr {$amplitude * cos($phase)}]
+    set cosine [expr {$amplitude * sin($phase)}]
+
+    set sum 0.0
+    set span 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set t [expr {[lindex $times $index] - $origin}]
+        set previous [lindex $times [expr {max($index - 1, 0)}]]
+        set next [lindex $times [expr {min($index + 1, $count - 1)}]]
+        set weight [expr {($next - $previous) / 2.0}]
+        set model [expr {$offset + $slope * $t + $sine * sin($omega * $t) + $cosine * cos($omega * $t)}]
+        set error [expr {[lindex $values $index] - $model}]
+        set sum [expr {$sum + $weight * $error * $error}]
+        set span [expr {$span + $weight}]
+    }
+    if {$span <= 0} {
+        error "sinefit: the window has no length"
+    }
+    return [expr {sqrt($sum / $span)}]
+}
+
+# ------------------------------------------------------------------------------
+# A gain is only a gain of a working channel
+# ------------------------------------------------------------------------------
+
+# Raises an error that names the first failed condition: the rms residual
+# over 5 % of the amplitude, the fitted offset from vcm over 50 mV, or the
+# output within 100 mV of either rail anywhere in the window. levels are the
+# absolute output voltages in the window and supply the analog supply.
+proc sinefit::check_working {result residual levels supply} {
+    set amplitude [dict get $result amplitude]
+    if {$amplitude <= 0} {
+        error "sinefit: zero amplitude, no working channel"
+    }
+    if {$residual > 0.05 * $amplitude} {
+        error [format "sinefit: residual %.3g V is over 5 %% of the amplitude %.3g V" $residual $amplitude]
+    }
+    set offset [dict get $result offset]
+    if {abs($offset) > 0.050} {
+        error [format "sinefit: fitted offset %.4f V from vcm is over 50 mV" $offset]
+    }
+    if {[llength $levels] == 0} {
+        error "sinefit: no output levels in the window"
+    }
+    set lowest [tcl::mathfunc::min {*}$levels]
+    set highest [tcl::mathfunc::max {*}$levels]
+    if {$lowest < 0.100} {
+        error [format "sinefit: output reaches %.4f V, within 100 mV of vss" $lowest]
+    }
+    if {$highest > $supply - 0.100} {
+        error [format "sinefit: output reaches %.4f V, within 100 mV of vdda" $highest]
+    }
+    return [list $lowest $highest]
 }
 
 package provide sinefit 1.0

@@ -78,6 +78,85 @@ test wrong-frequency {fitting at twice the frequency finds almost nothing} -body
 } -result 1
 
 # ------------------------------------------------------------------------------
+# Working-channel conditions
+# ------------------------------------------------------------------------------
+
+proc fitted {body} {
+    lassign [samples 2001 50e-3 $body] times values
+    set result [sinefit::fit $times $values 40.0]
+    return [list $result [sinefit::residual $times $values $result 40.0]]
+}
+
+test residual-clean {a clean sine with offset and slope leaves no residual} -body {
+    lassign [fitted {expr {0.01 + 0.2 * $t + 50e-3 * sin(2 * acos(-1) * 40 * $t)}}] result residual
+    expr {$residual < 1e-6}
+} -result 1
+
+test residual-harmonic {a 10 % third harmonic leaves 7.07 % rms of the amplitude} -body {
+    lassign [fitted {expr {50e-3 * sin(2 * acos(-1) * 40 * $t) + 5e-3 * sin(2 * acos(-1) * 120 * $t)}}] result residual
+    expr {abs($residual / [dict get $result amplitude] / 0.0707 - 1) < 0.01}
+} -result 1
+
+test working-channel {a clean output off the rails passes} -body {
+    lassign [fitted {expr {50e-3 * sin(2 * acos(-1) * 40 * $t)}}] result residual
+    sinefit::check_working $result $residual {0.45 0.55 0.5} 1.2
+} -result {0.45 0.55}
+
+test residual-under-limit {4 % of third harmonic passes} -body {
+    lassign [fitted {expr {50e-3 * sin(2 * acos(-1) * 40 * $t) + 2.8e-3 * sin(2 * acos(-1) * 120 * $t)}}] result residual
+    sinefit::check_working $result $residual {0.45 0.55} 1.2
+} -result {0.45 0.55}
+
+test residual-over-limit {6 % rms of third harmonic gives no figure} -body {
+    lassign [fitted {expr {50e-3 * sin(2 * acos(-1) * 40 * $t) + 4.25e-3 * sin(2 * acos(-1) * 120 * $t)}}] result residual
+    sinefit::check_working $result $residual {0.45 0.55} 1.2
+} -returnCodes error -match glob -result {*residual*over 5 %*}
+
+test offset-positive {an output 60 mV above vcm gives no figure} -body {
+    lassign [fitted {expr {0.060 + 50e-3 * sin(2 * acos(-1) * 40 * $t)}}] result residual
+    sinefit::check_working $result $residual {0.45 0.55} 1.2
+} -returnCodes error -match glob -result {*offset 0.0600 V*}
+
+test offset-negative {an output 60 mV below vcm gives no figure} -body {
+    lassign [fitted {expr {-0.060 + 50e-3 * sin(2 * acos(-1) * 40 * $t)}}] result residual
+    sinefit::check_working $result $residual {0.45 0.55} 1.2
+} -returnCodes error -match glob -result {*offset -0.0600 V*}
+
+test offset-inside {an output 40 mV from vcm passes} -body {
+    lassign [fitted {expr {-0.040 + 50e-3 * sin(2 * acos(-1) * 40 * $t)}}] result residual
+    sinefit::check_working $result $residual {0.45 0.55} 1.2
+} -result {0.45 0.55}
+
+test rail-low {an output reaching 90 mV is railed at vss} -body {
+    lassign [fitted {expr {50e-3 * sin(2 * acos(-1) * 40 * $t)}}] result residual
+    sinefit::check_working $result $residual {0.5 0.09 1.0} 1.2
+} -returnCodes error -match glob -result {*within 100 mV of vss*}
+
+test rail-high {an output reaching 1.11 V of 1.2 V is railed at vdda} -body {
+    lassign [fitted {expr {50e-3 * sin(2 * acos(-1) * 40 * $t)}}] result residual
+    sinefit::check_working $result $residual {0.5 1.11 0.2} 1.2
+} -returnCodes error -match glob -result {*within 100 mV of vdda*}
+
+test rail-order {the low rail is judged whichever level comes first} -body {
+    lassign [fitted {expr {50e-3 * sin(2 * acos(-1) * 40 * $t)}}] result residual
+    list [catch {sinefit::check_working $result $residual {0.09 0.6} 1.2}] \
+         [catch {sinefit::check_working $result $residual {0.6 0.09} 1.2}] \
+         [catch {sinefit::check_working $result $residual {0.6 1.11} 1.2}] \
+         [catch {sinefit::check_working $result $residual {1.11 0.6} 1.2}]
+} -result {1 1 1 1}
+
+test rail-supply {the high rail follows the supply given} -body {
+    lassign [fitted {expr {50e-3 * sin(2 * acos(-1) * 40 * $t)}}] result residual
+    list [catch {sinefit::check_working $result $residual {0.5 1.0} 1.08}] \
+         [catch {sinefit::check_working $result $residual {0.5 1.0} 1.2}]
+} -result {1 0}
+
+test no-levels {a window with no output levels is an error} -body {
+    lassign [fitted {expr {50e-3 * sin(2 * acos(-1) * 40 * $t)}}] result residual
+    sinefit::check_working $result $residual {} 1.2
+} -returnCodes error -match glob -result {*no output levels*}
+
+# ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 
