@@ -12,12 +12,18 @@ SBCS reference current and line sensitivity
 .include ../build/netlist/bias.spice
 
 * ------------------------------------------------------------------------------
-* Supply and power-down, released
+* Supply: ramp with pd low, then plateaus at vdd, 1.08 V and 1.32 V
 * ------------------------------------------------------------------------------
-* pdb follows vdda during the sweep, or the vbp clamp would turn on at the top
-* of the range.
-vsupply vdda 0 {vdd}
+* The figures come from a transient in which the start-up acts, never from
+* an operating point, since a self-biased core also solves at zero current.
+* The transient starts from the trivial point at zero supply; a uic start
+* or a 10 us ramp stalled on the pd node in some mismatch samples, so the
+* supply rises over 100 us, the pd pin carries its wiring load and the step
+* is held to 0.5 us. The startup bench covers the fast ramps.
+* pdb follows vdda, or the vbp clamp would turn on at the top of the range.
+vsupply vdda 0 pwl(0 0 100u {vdd} 1m {vdd} 1.01m 1.08 1.5m 1.08 1.51m 1.32 2m 1.32)
 rpd     pd   0    1k
+cpd     pd   0    100f
 rpdb    pdb  vdda 1k
 
 xdut vdda 0 pd pdb iref sbcs
@@ -28,30 +34,33 @@ xdut vdda 0 pd pdb iref sbcs
 vload  iref  nload 0
 xbias  vdda 0 pd pdb nload vcm vbp vbpc vpr bias
 
-.nodeset v(vpr)=0.28 v(vcm)=0.38
-+ v(xdut.vbp)=0.85 v(xdut.vg1)=0.3 v(xdut.vg3)=0.15 v(xdut.vbn)=0.15
-+ v(xdut.vw)=0.06 v(xdut.vx)=0.06 v(xdut.y)=0.16 v(xdut.sense)=1.1
-+ v(xbias.vbp)=0.8 v(xbias.vbpc)=0.65 v(xbias.vref)=0.38 v(xbias.nd)=0.5
-.options itl1=20000
-
 .control
 set num_threads=1
+save i(vload) i(vsupply)
+tran 0.1u 2m 0 0.5u
 
-* Should Newton's method fail, the operating point comes from a transient
-* with the supplies ramped over 1 ms, long enough for the core to start.
-optran 1 1 1 1u 5m 1m
-
-op
-let iref_na = i(vload) * 1e9
-let idd_na = -i(vsupply) * 1e9
-echo "iref_na = $&iref_na"
+* ------------------------------------------------------------------------------
+* Current at the end of each plateau
+* ------------------------------------------------------------------------------
+let current = i(vload) * 1e9
+meas tran i_mid  find current at=1m
+meas tran i_low  find current at=1.5m
+meas tran i_high find current at=2m
+meas tran idd    find i(vsupply) at=1m
+let idd_na = -idd * 1e9
+let line_pct_per_v = abs(i_high - i_low) / i_mid / 0.24 * 100
+echo "i_low_na = $&i_low"
+echo "i_high_na = $&i_high"
 echo "idd_na = $&idd_na"
 
-dc vsupply 1.08 1.32 0.01
-meas dc i_low  find i(vload) at=1.08
-meas dc i_mid  find i(vload) at=1.2
-meas dc i_high find i(vload) at=1.32
-let line_pct_per_v = abs(i_high - i_low) / i_mid / 0.24 * 100
-echo "line_pct_per_v = $&line_pct_per_v"
+* A collapsed or runaway core gives no figure: the current must lie between
+* 1 and 100 nA on every plateau.
+let running = (i_low gt 1) * (i_mid gt 1) * (i_high gt 1) * (i_low lt 100) * (i_mid lt 100) * (i_high lt 100)
+if running > 0.5
+  echo "iref_na = $&i_mid"
+  echo "line_pct_per_v = $&line_pct_per_v"
+else
+  echo "iref: no figure, the core is not running on every plateau"
+end
 .endc
 .end
