@@ -10,7 +10,7 @@ CELLS      := sbcs bias ota fb_caps pseudo_res fast_settle level_shift
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist sizing cosim nodeset test tcltest signoff main clean
+.PHONY: all setup netlist sizing cosim nodeset crossings test tcltest signoff main clean
 
 all: netlist sizing cosim
 
@@ -76,6 +76,24 @@ nodeset: all
 	$(TCLSH) scripts/gen_nodeset.tcl $(NODESET_RUN) > benches/channel_typ.nodeset
 	$(TCLSH) scripts/gen_nodeset.tcl $(NODESET_RUN) xdut.xamp.= xdut.= out=out,ox vcm=vcm \
 	    elp=elp eln=eln > benches/stab_typ.nodeset
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench at the corners of char/crossings.toml, two runs
+# at a time. Every result, failures too, goes into the design notes.
+CROSS_CORNERS := ss_cold_low ff_hot_low ff_passive_slow ss_passive_fast
+CROSS_BENCHES := iref startup ac pseudo_res stab pd
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	    echo $$bench $$corner; done; done | \
+	xargs -P 2 -n 2 sh -c 'signoff sim char/crossings.toml $$0 --corner $$1 --schematic \
+	    --out $(BUILD)/crossings/$$0_$$1 > $(BUILD)/crossings/$$0_$$1.log 2>&1; \
+	    echo "$$0 $$1 exit $$?"'
+	grep -H '^row\|no figure\|failed' $(BUILD)/crossings/*.log
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
