@@ -177,3 +177,179 @@ with the change it brought.
      - The wake bench starts with no offset, applies it while pd is high,
        then releases pd, in both polarities, and reports the worse
      - ``wake``
+
+3. Review of the first build
+============================
+
+The first build was read as netlists, benches and waveforms, and each case
+below was shown by a simulation of its own at the corner named. The plan was
+changed where the cause lay in it. The table below gives each finding with
+the change it brought and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The cascode gate vref is fed through a device that vbp gates, so at
+       slow_cold vref reaches half its value 629 us after release, vcm is
+       0.3 mV while fs is high and the output is railed from 4 to 25 ms
+     - serious
+     - Every loop of the bias cell that can rest at zero current has its
+       own start-up or a bias that does not depend on it
+     - ``startup`` judges vbp, vbpc, vcm and vpr (1 % by 150 us) with the
+       reference current at every corner; ``wake`` at slow_cold
+   * - B2
+     - The channel bench fits 39.62 dB at slow_cold on an output 0.63 V
+       from vcm with a 12 % residual, railed for 7 ms of the window
+     - serious
+     - The fit gives no figure for a residual above 5 % of the amplitude,
+       an offset over 50 mV from vcm or an output within 100 mV of a rail
+     - ``channel`` at every corner; ``tests/sinefit.test`` (railed, offset
+       and residual cases)
+   * - B3
+     - The power bench never closes fast settle, so it reads 2.85 uW on a
+       railed amplifier
+     - serious
+     - The sequencer wakes the channel and the power is averaged after
+       ready, with the output within 50 mV of vcm
+     - ``power`` prints ``out_from_vcm_mv`` and gives no figure otherwise
+   * - B4
+     - The servo follower has its drain on vcm and sits in triode; the
+       replica carries 2.7 to 134 pA against 36 pA, and at slow_cold the
+       follower's gate current exceeds the replica's
+     - serious
+     - Replica current fed from the reference through a divider in one
+       inversion region, above ten times the gate current on its node;
+       follower saturated with its drain above vcm, off in power-down
+     - ``ac`` prints vpr, the replica current and its node's gate current
+       at every corner
+   * - B5
+     - The pair's gate current (0.1 to 1 pA) gives 13.9 uVrms at typ, a
+       13 Hz high-pass corner and 35.7 dB at 10 Hz at fast_hot
+     - serious
+     - Input network of the architecture, Section 5.1: short, wide pair,
+       low-flicker load, Cin near 60 pF, drains cascoded
+     - ``noise`` at typ; ``ac`` prints ``hp_corner_hz`` at every corner
+   * - B6
+     - The awake operating point fails at slow_cold, and ac, stab and iref
+       reached theirs only through the transient fallback
+     - serious
+     - Every operating point converges without the fallback; the iref
+       figure comes from a transient with the start-up acting
+     - ``signoff run`` logs; ``iref`` is a transient from a supply ramp
+   * - B7
+     - 100-unit capacitor arrays move the high-pass corner from 1.99 to
+       1.28 Hz at typ and show a 13 fA difference between the inputs
+     - minor
+     - One kit capacitor per capacitor in the schematic; arrays only in
+       the layout
+     - ``ac`` at typ
+   * - B8
+     - Line sensitivity is 2.4 to 4.5 %/V on the schematic against 5 %/V
+       on the extracted layout
+     - minor
+     - Mirrors with more output resistance, so the drawn core keeps 2 %/V
+       of margin
+     - ``iref`` on the extracted core at every corner
+   * - B9
+     - pseudo_res.sch was titled as PMOS with NMOS devices, and two
+       comments gave different currents for MNR1
+     - minor
+     - Comments corrected
+     - none, read at the next review
+   * - B10
+     - At fast_hot the mirror diode sits at 92 mV, the cascode XMPC0 has
+       110 mV against 124 mV of saturation voltage, and the servo's 41 nA
+       from vcm sets vcm 30 mV below vref
+     - minor
+     - Diode in moderate inversion, headroom for the cascode, follower
+       current kept off vcm
+     - ``ac`` prints the bias nodes at every corner
+
+4. Review of the revised plan
+=============================
+
+The revised plan was read by one reviewer who had no part in it, by hand
+calculation and two small numerical models of weak-inversion chains. The
+table below gives each finding with the change it brought.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With one vpr on both chains the corner is (I0 + I_p - I_n)/(2 pi
+       phi_t Cf); 30 fA more on one input moves the output 24 mV at typ,
+       and at fast_hot 57 fA leaves no operating point off the rail
+     - serious
+     - High-pass corner and the balance I0 >= 3 abs(I_n - I_p) budgeted at
+       every corner, with the net current leaving both inputs
+     - ``ac`` prints I_p, I_n, I0, out - vcm and the corner at every corner
+   * - C2
+     - With a pMOS load the two pair drains sit 114 mV apart at typ, which
+       moves the gate current by 89 fA; the row on the second-stage gate
+       always passed
+     - serious
+     - Both drains cascoded by nMOS on one gate bias that tracks vcm;
+       mirror-output headroom at fast_hot replaces the old row
+     - ``ac`` prints both drains and the cascode and mirror headroom
+   * - C3
+     - The buffer slews about 2 mV/us, so vcm is near 0.2 V at 150 us and
+       36 mV short when fs falls at 80 pF
+     - serious
+     - Class-AB output or a boost while fs is high, stable at both loads
+     - ``startup`` and ``wake`` judge vcm with the switches and Cin
+       attached; ``stab`` at both loads
+   * - C4
+     - A chain on one gate bias rectifies: about 245 mV of centre shift
+       under a full-scale 1 Hz input at typ
+     - serious
+     - Balanced chain whose gates follow it
+     - ``pseudo_res`` prints the centre shift at every corner; the model
+       runs the long record
+   * - C5
+     - At 20 kHz the OTA gain at 10 Hz is under 2500, and at 75 kHz the
+       fast-settle margin is about 39 degrees
+     - minor
+     - Unity-gain frequency 25 to 50 kHz
+     - ``ac`` and ``stab`` at every corner
+   * - C6
+     - A 2 Hz corner costs 0.17 dB at 10 Hz, not 0.1 dB
+     - minor
+     - Reason corrected
+     - none
+   * - C7
+     - A chain's shot noise is 2q(I + 2 I0), so the pseudo-resistors give
+       1.7 to 2.5 uVrms and the 3 uVrms stretch row is out of reach on this
+       architecture
+     - minor
+     - Budget corrected
+     - ``noise`` at typ with its breakdown in the design notes
+   * - C8
+     - A picoampere servo takes about 400 us to move vpr by 0.4 V
+     - minor
+     - vpr preset in power-down or boosted
+     - ``startup`` judges vpr
+   * - C9
+     - The benches add up to about 72 minutes of single-thread time
+     - minor
+     - No bench repeats another's work, the longest run stays under 15
+       minutes, the model bench simulates only what it needs
+     - wall time of ``.ci/run``
+   * - C10
+     - beta is about 1/105 at Cin = 60 pF, and Cp no longer limits the
+       noise gain
+     - minor
+     - Figures corrected
+     - none
