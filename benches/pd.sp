@@ -67,10 +67,22 @@ let sbcs_na = -1e9 * sbcs_avg
 let bias_na = -1e9 * bias_avg
 let amp_na = -1e9 * amp_avg
 let shift_na = -1e9 * shift_avg
-echo "idd_na = $&idd_na"
-echo "idd_sbcs_na = $&sbcs_na"
-echo "idd_bias_na = $&bias_na"
-echo "idd_amp_na = $&amp_na"
-echo "idd_shifters_na = $&shift_na"
+
+* powered down: clamps asserted, out and vcm held at vss
+meas tran pd_level avg v(xdut.pd_a) from=2m to=3m
+meas tran supply_level avg v(vdda) from=2m to=3m
+meas tran out_level max v(out) from=2m to=3m
+meas tran vcm_level max v(vcm) from=2m to=3m
+let down = (pd_level gt supply_level - 0.05) * (out_level lt 0.05) * (vcm_level lt 0.05)
+if down > 0.5
+  echo "idd_na = $&idd_na"
+  echo "idd_sbcs_na = $&sbcs_na"
+  echo "idd_bias_na = $&bias_na"
+  echo "idd_amp_na = $&amp_na"
+  echo "idd_shifters_na = $&shift_na"
+else
+  echo "pd: no figure, the channel is not held in power-down"
+  echo "pd: pd_a $&pd_level V, out $&out_level V, vcm $&vcm_level V"
+end
 .endc
 .end

@@ -88,6 +88,7 @@ foreach sign 1 -1
   meas tran out_settled find vo at=$&const.at_settled
   meas tran iref_wake find iref at=$&const.at_wake
   meas tran iref_settled find iref at=$&const.at_settled
+  meas tran vcm_settled find v(vcm) at=$&const.at_settled
   meas tran fs_rise when v(fs)=0.6 rise=1
   meas tran fs_fall when v(fs)=0.6 fall=1
   meas tran ready_rise when v(ready)=0.6 rise=1
@@ -108,7 +109,22 @@ foreach sign 1 -1
   set fs_fall_$sign = "$&fs_fall"
   set ready_rise_$sign = "$&ready_rise"
   set iref_settled_$sign = "$&iref_settled"
+
+  * working channel: settled near vcm, vcm inside the swing, reference running
+  let working = (abs(out_settled) lt 0.05) * (vcm_settled gt 0.4) * (vcm_settled lt 0.7)
+  let working = working * (iref_settled gt 5n) * (iref_settled lt 20n)
+  let working = working * (fs_fall gt fs_rise) * (ready_rise gt fs_fall)
+  set working_$sign = "$&working"
+  set vcm_settled_$sign = "$&vcm_settled"
+  set out_settled_$sign = "$&out_settled"
 end
+
+let working = $working_1 * $working_-1
+if working < 0.5
+  echo "wake: no figure, the channel is not working at 15 ms"
+  echo "wake: out - vcm $out_settled_1 and $out_settled_-1 V, vcm $vcm_settled_1 and $vcm_settled_-1 V"
+  echo "wake: iref $iref_settled_1 and $iref_settled_-1 A"
+else
 
 * worst of both polarities; ngspice's max() takes one vector, so each worst
 * is the largest element of a vector of the candidates
@@ -149,5 +165,6 @@ echo "iref_settled_na = $&iref_settled_na"
 echo "t_fs_high_us = $&t_fs_high_us"
 echo "t_fs_low_us = $&t_fs_low_us"
 echo "t_ready_us = $&t_ready_us"
+end
 .endc
 .end
