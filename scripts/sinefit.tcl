@@ -29,7 +29,9 @@ proc sinefit::read_table {path} {
         error "sinefit: $path has no header of vector names"
     }
     set width [llength $names]
-    set columns [lrepeat $width {}]
+    for {set index 0} {$index < $width} {incr index} {
+        set column($index) {}
+    }
 
     set number 1
     foreach line [lrange $lines 1 end] {
@@ -43,14 +45,16 @@ proc sinefit::read_table {path} {
             if {![string is double -strict $field]} {
                 error "sinefit: $path line $number: '$field' is not a number"
             }
-            lset columns $index [linsert [lindex $columns $index] end $field]
+            lappend column($index) $field
             incr index
         }
     }
 
     set table [dict create]
-    foreach name $names column $columns {
-        dict set table $name $column
+    set index 0
+    foreach name $names {
+        dict set table $name $column($index)
+        incr index
     }
     return $table
 }
