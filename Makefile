@@ -10,7 +10,7 @@ CELLS      := sbcs bias ota fb_caps pseudo_res fast_settle level_shift
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist sizing cosim nodeset crossings test tcltest signoff main clean
+.PHONY: all setup netlist sizing cosim layout nodeset crossings test tcltest signoff main clean
 
 all: netlist sizing cosim
 
@@ -39,6 +39,25 @@ sizing: $(BUILD)/sizing/sbcs.txt
 $(BUILD)/sizing/sbcs.txt: sizing/sbcs_sizes.tcl sizing/acm.tcl sizing/sbcs.cfg
 	@mkdir -p $(@D)
 	$(TCLSH) sizing/sbcs_sizes.tcl sizing/sbcs.cfg > $@
+
+# ------------------------------------------------------------------------------
+# Drawn SBCS core
+# ------------------------------------------------------------------------------
+
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/gds/sbcs.gds
+
+# Magic goes on after an error in the script, so the GDS is removed first
+# and must be there at the end.
+$(BUILD)/gds/sbcs.gds: layout/sbcs_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+	    < /dev/null > sbcs.log 2>&1 || true
+	@grep -h 'Error\|DRC errors' $(@D)/sbcs.log || true
+	@test -s $@
 
 # ------------------------------------------------------------------------------
 # Sequencer co-simulation library

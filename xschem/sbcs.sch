@@ -199,33 +199,3 @@ C {lab_pin.sym} 1220 1030 0 0 {name=l_mc5_d lab=vbp}
 C {lab_pin.sym} 1220 1000 0 0 {name=l_mc5_b lab=vdda}
 T {MC5: vbp to vdda, 1 um long for low leakage} 1240 1040 0 0 0.25 0.25 {}
 
-T {Estimated wire loads} 1600 880 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1000 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 970 0 0 {name=l_cw1_a lab=vbp}
-C {lab_pin.sym} 1600 1030 0 0 {name=l_cw1_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 1000 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 970 0 0 {name=l_cw2_a lab=vg1}
-C {lab_pin.sym} 1700 1030 0 0 {name=l_cw2_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1000 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 970 0 0 {name=l_cw3_a lab=vg3}
-C {lab_pin.sym} 1800 1030 0 0 {name=l_cw3_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 1000 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1900 970 0 0 {name=l_cw4_a lab=vbn}
-C {lab_pin.sym} 1900 1030 0 0 {name=l_cw4_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1000 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 970 0 0 {name=l_cw5_a lab=vx}
-C {lab_pin.sym} 2000 1030 0 0 {name=l_cw5_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 970 0 0 {name=l_cw6_a lab=vw}
-C {lab_pin.sym} 2100 1030 0 0 {name=l_cw6_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 1000 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2200 970 0 0 {name=l_cw7_a lab=iref}
-C {lab_pin.sym} 2200 1030 0 0 {name=l_cw7_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 1000 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2300 970 0 0 {name=l_cw8_a lab=pd}
-C {lab_pin.sym} 2300 1030 0 0 {name=l_cw8_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1000 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 970 0 0 {name=l_cw9_a lab=pdb}
-C {lab_pin.sym} 2400 1030 0 0 {name=l_cw9_b lab=vss}
-T {5 fF on the core nets, 10 fF on iref, pd and pdb, which run to the
-bias cell and the level shifter.} 1600 1060 0 0 0.25 0.25 {}
