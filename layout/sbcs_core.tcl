@@ -52,7 +52,7 @@ set array_vg3 {
     {m3n:vw    vw:vg3     vss:m3n}
     {vg3:vw    vss:m3n    vw:vg3}
     {vss:m3n   vg3:vw     vw:m3n}
-    {vss:_mtn0 _mtn0:_mtn1 _mtn1:tsen}
+    {vss:tsen  tsen:vss   vss:tsen}
 }
 
 # M8 (y, vx) and M9 (vbn, vw) in a checkerboard, gate vbn
@@ -66,14 +66,25 @@ set array_vbn {
     {vbn:vw    vx:y       vw:vbn}
 }
 
-# pMOS mirror: M5 M6 M7 M10 M11 mirrored about the centre, then MS, gate vbp
-set mirror_order {m5 m6 m7 m10 m11 m11 m10 m7 m6 m5 m5 m6 m7 m10 m11 m11 m10 m7 m6 m5}
+# pMOS mirror, gate vbp. Each device (2 1 1 1 1 units) takes two strips
+# placed mirror-wise about the centre: the first holds a source unit and the
+# two series units next to it, the second the other source unit and the two
+# at the drain. MS follows.
+set mirror_order {m5 m6 m7 m10 m11 m11 m10 m7 m6 m5}
 set mirror_drain {m5 vg1 m6 vbn m7 vbp m10 vg3 m11 iref}
 set array_vbp {}
+set seen {}
 foreach device $mirror_order {
-    lappend array_vbp [list vdda:${device}n ${device}n:[dict get $mirror_drain $device]]
+    set n0 ${device}n0
+    set n2 ${device}n2
+    if {$device ni $seen} {
+        lappend array_vbp [list vdda:$n0 $n0:_${device}n1 _${device}n1:$n2]
+        lappend seen $device
+    } else {
+        lappend array_vbp [list vdda:$n0 $n2:_${device}n3 _${device}n3:[dict get $mirror_drain $device]]
+    }
 }
-lappend array_vbp {vdda:sense -}
+lappend array_vbp {vdda:sense - -}
 
 # ------------------------------------------------------------------------------
 # Small devices
@@ -502,7 +513,7 @@ set p_y0      14.8
 small_row sn $right_x0 $small_n_y $small_n ndiff ndc
 tie_strip $right_x0 [expr {$right_x0 + 12.0}] [expr {$small_n_y - 5.3}] psd psc vss
 small_row sp $right_x0 $small_p_y $small_p pdiff pdc
-lassign [band p $right_x0 $p_y0 2 [list dummy [list $array_vbp vbp] dummy] \
+lassign [band p $right_x0 $p_y0 3 [list dummy [list $array_vbp vbp] dummy] \
     pdiff pdc nsd nsc vdda] p_right p_top
 
 # One N-well over the pMOS band and the short pMOS devices

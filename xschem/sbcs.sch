@@ -21,36 +21,62 @@ C {ipin.sym} -800 -80 0 0 {name=p4 lab=pdb}
 C {opin.sym} -800 -40 0 0 {name=p5 lab=iref}
 
 T {pMOS mirror} 0 -150 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M7[1:0] l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l_m7_s lab=m7n,vdda}
-C {lab_pin.sym} -20 0 0 0 {name=l_m7_g lab=vbp}
-C {lab_pin.sym} 20 30 0 0 {name=l_m7_d lab=vbp,m7n}
-C {lab_pin.sym} 20 0 0 0 {name=l_m7_b lab=vdda}
-T {M7: 4 4 units, S 0.2, i_f 0.9; two rows for Early voltage} 40 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5[1:0] l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l_m5_s lab=m5n,vdda}
-C {lab_pin.sym} 280 0 0 0 {name=l_m5_g lab=vbp}
-C {lab_pin.sym} 320 30 0 0 {name=l_m5_d lab=vg1,m5n}
-C {lab_pin.sym} 320 0 0 0 {name=l_m5_b lab=vdda}
-T {M5: as M7, N = 1} 340 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6[1:0] l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l_m6_s lab=m6n,vdda}
-C {lab_pin.sym} 580 0 0 0 {name=l_m6_g lab=vbp}
-C {lab_pin.sym} 620 30 0 0 {name=l_m6_d lab=vbn,m6n}
-C {lab_pin.sym} 620 0 0 0 {name=l_m6_b lab=vdda}
-T {M6: as M7} 640 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M10[1:0] l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l_m10_s lab=m10n,vdda}
-C {lab_pin.sym} 880 0 0 0 {name=l_m10_g lab=vbp}
-C {lab_pin.sym} 920 30 0 0 {name=l_m10_d lab=vg3,m10n}
-C {lab_pin.sym} 920 0 0 0 {name=l_m10_b lab=vdda}
-T {M10: as M7} 940 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M11[1:0] l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l_m11_s lab=m11n,vdda}
-C {lab_pin.sym} 1180 0 0 0 {name=l_m11_g lab=vbp}
-C {lab_pin.sym} 1220 30 0 0 {name=l_m11_d lab=iref,m11n}
-C {lab_pin.sym} 1220 0 0 0 {name=l_m11_b lab=vdda}
-T {M11: as M7, output copy} 1240 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M7A l=10u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l_m7a_s lab=vdda}
+C {lab_pin.sym} -20 0 0 0 {name=l_m7a_g lab=vbp}
+C {lab_pin.sym} 20 30 0 0 {name=l_m7a_d lab=m7n[0]}
+C {lab_pin.sym} 20 0 0 0 {name=l_m7a_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M7B[3:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 90 0 0 {name=l_m7b_s lab=m7n[3:0]}
+C {lab_pin.sym} -20 120 0 0 {name=l_m7b_g lab=vbp}
+C {lab_pin.sym} 20 150 0 0 {name=l_m7b_d lab=vbp,m7n[3:1]}
+C {lab_pin.sym} 20 120 0 0 {name=l_m7b_b lab=vdda}
+T {M7: 2 1 1 1 1 units, S 0.022, i_f 8; the long
+series halves gm/I for matching and raises the Early voltage} 40 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5A l=10u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l_m5a_s lab=vdda}
+C {lab_pin.sym} 280 0 0 0 {name=l_m5a_g lab=vbp}
+C {lab_pin.sym} 320 30 0 0 {name=l_m5a_d lab=m5n[0]}
+C {lab_pin.sym} 320 0 0 0 {name=l_m5a_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 120 0 0 {name=M5B[3:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 90 0 0 {name=l_m5b_s lab=m5n[3:0]}
+C {lab_pin.sym} 280 120 0 0 {name=l_m5b_g lab=vbp}
+C {lab_pin.sym} 320 150 0 0 {name=l_m5b_d lab=vg1,m5n[3:1]}
+C {lab_pin.sym} 320 120 0 0 {name=l_m5b_b lab=vdda}
+T {M5: as M7, N = 1} 340 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6A l=10u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l_m6a_s lab=vdda}
+C {lab_pin.sym} 580 0 0 0 {name=l_m6a_g lab=vbp}
+C {lab_pin.sym} 620 30 0 0 {name=l_m6a_d lab=m6n[0]}
+C {lab_pin.sym} 620 0 0 0 {name=l_m6a_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 120 0 0 {name=M6B[3:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 90 0 0 {name=l_m6b_s lab=m6n[3:0]}
+C {lab_pin.sym} 580 120 0 0 {name=l_m6b_g lab=vbp}
+C {lab_pin.sym} 620 150 0 0 {name=l_m6b_d lab=vbn,m6n[3:1]}
+C {lab_pin.sym} 620 120 0 0 {name=l_m6b_b lab=vdda}
+T {M6: as M7} 640 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M10A l=10u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l_m10a_s lab=vdda}
+C {lab_pin.sym} 880 0 0 0 {name=l_m10a_g lab=vbp}
+C {lab_pin.sym} 920 30 0 0 {name=l_m10a_d lab=m10n[0]}
+C {lab_pin.sym} 920 0 0 0 {name=l_m10a_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 120 0 0 {name=M10B[3:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 90 0 0 {name=l_m10b_s lab=m10n[3:0]}
+C {lab_pin.sym} 880 120 0 0 {name=l_m10b_g lab=vbp}
+C {lab_pin.sym} 920 150 0 0 {name=l_m10b_d lab=vg3,m10n[3:1]}
+C {lab_pin.sym} 920 120 0 0 {name=l_m10b_b lab=vdda}
+T {M10: as M7} 940 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M11A l=10u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l_m11a_s lab=vdda}
+C {lab_pin.sym} 1180 0 0 0 {name=l_m11a_g lab=vbp}
+C {lab_pin.sym} 1220 30 0 0 {name=l_m11a_d lab=m11n[0]}
+C {lab_pin.sym} 1220 0 0 0 {name=l_m11a_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 120 0 0 {name=M11B[3:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 90 0 0 {name=l_m11b_s lab=m11n[3:0]}
+C {lab_pin.sym} 1180 120 0 0 {name=l_m11b_g lab=vbp}
+C {lab_pin.sym} 1220 150 0 0 {name=l_m11b_d lab=iref,m11n[3:1]}
+C {lab_pin.sym} 1220 120 0 0 {name=l_m11b_b lab=vdda}
+T {M11: as M7, output copy} 1240 160 0 0 0.25 0.25 {}
 
 T {Moderate-inversion self-cascode} 0 170 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M2[5:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -121,7 +147,7 @@ C {lab_pin.sym} 1320 270 0 0 {name=l_ms_s lab=vdda}
 C {lab_pin.sym} 1280 300 0 0 {name=l_ms_g lab=vbp}
 C {lab_pin.sym} 1320 330 0 0 {name=l_ms_d lab=sense}
 C {lab_pin.sym} 1320 300 0 0 {name=l_ms_b lab=vdda}
-T {MS: one unit, half the M7 current} 1340 340 0 0 0.25 0.25 {}
+T {MS: one unit, 4.5 times the M7 current} 1340 340 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l_c1_a lab=sense}
 C {lab_pin.sym} 1500 330 0 0 {name=l_c1_b lab=vss}
@@ -132,12 +158,13 @@ C {lab_pin.sym} 1280 460 0 0 {name=l_me_g lab=kick}
 C {lab_pin.sym} 1320 490 0 0 {name=l_me_s lab=tsen}
 C {lab_pin.sym} 1320 460 0 0 {name=l_me_b lab=vss}
 T {ME: minimum switch} 1340 500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 620 0 0 {name=MT[2:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 590 0 0 {name=l_mt_d lab=tsen,mtn[1:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 620 0 0 {name=MT l=10u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 590 0 0 {name=l_mt_d lab=tsen}
 C {lab_pin.sym} 1280 620 0 0 {name=l_mt_g lab=vg3}
-C {lab_pin.sym} 1320 650 0 0 {name=l_mt_s lab=mtn[1:0],vss}
+C {lab_pin.sym} 1320 650 0 0 {name=l_mt_s lab=vss}
 C {lab_pin.sym} 1320 620 0 0 {name=l_mt_b lab=vss}
-T {MT: 3 units in series, S3/7.5; MS wins once V_x exceeds 0.8 phi_t} 1340 660 0 0 0.25 0.25 {}
+T {MT: 3 units in parallel, 1.2 S3, scaled with MS; MS wins
+once V_x exceeds 0.8 phi_t} 1340 660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MN1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l_mn1_s lab=vdda}
 C {lab_pin.sym} 1780 300 0 0 {name=l_mn1_g lab=pd}
