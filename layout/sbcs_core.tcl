@@ -17,9 +17,10 @@ set strip_gap     0.6
 set tie_gap       1.2
 set tier_gap      0.9
 set tier_pitch    [expr {$unit_l + $tier_gap}]
-set track_pitch   0.56
+set track_pitch   0.44
+set track_half    0.11
 set spine_pitch   0.6
-set tracks_max    16
+set tracks_max    20
 
 # Strip codes: empty slot "-", unit "bottom:top". Nets that start with an
 # underscore are inner nodes of a series association and get no contact.
@@ -28,31 +29,41 @@ set tracks_max    16
 # Unit arrays
 # ------------------------------------------------------------------------------
 
-# M1/M2 common centroid (strips 0 to 6) and M8c, gate vg1
+# M1/M2 common centroid, gate vg1
 set array_vg1 {
-    {vss:m1n1  m1n1:m1n2  m1n2:m1n3}
-    {vx:_m2n0  _m2n0:_m2n1 _m2n1:m2n2}
-    {vss:m1n1  m1n1:m1n2  m1n3:m1n4}
-    {-         m1n8:vx    -}
-    {vss:m1n1  m1n1:m1n2  m1n4:m1n5}
-    {m2n2:_m2n3 _m2n3:_m2n4 _m2n4:vg1}
-    {m1n5:_m1n6 _m1n6:_m1n7 _m1n7:m1n8}
-    {y:m8cn    m8cn:y     y:m8cn}
-    {y:m8cn    m8cn:y     y:m8cn}
-    {y:m8cn    m8cn:vbp   vbp:m8cn}
-    {m8cn:vbp  vbp:m8cn   m8cn:vbp}
+    {vss:m1n1    m1n1:_m1n2   _m1n2:m1n3}
+    {vx:_m2n0    _m2n0:_m2n1  _m2n1:m2n2}
+    {vss:m1n1    m1n3:_m1n4   _m1n4:m1n5}
+    {-           m1n11:vx     -}
+    {m1n5:_m1n6  _m1n6:_m1n7  _m1n7:m1n8}
+    {m2n2:_m2n3  _m2n3:_m2n4  _m2n4:vg1}
+    {m1n8:_m1n9  _m1n9:_m1n10 _m1n10:m1n11}
 }
 
-# M3/M4 common centroid about the empty centre slot, then MT, gate vg3
+# M8c, gate vg1
+set array_m8c {
+    {y:m8cn      m8cn:y       y:m8cn}
+    {y:m8cn      m8cn:y       y:m8cn}
+    {y:m8cn      m8cn:y       y:m8cn}
+    {y:m8cn      m8cn:vbp     vbp:m8cn}
+    {m8cn:vbp    vbp:m8cn     m8cn:vbp}
+}
+
+# M3/M4 common centroid, point-symmetric about the array centre, then MT,
+# gate vg3
 set array_vg3 {
-    {m3n:vw    vw:vg3     vss:m3n}
-    {vg3:vw    vw:m3n     vw:vg3}
-    {vss:m3n   vg3:vw     vw:m3n}
-    {vw:vg3    -          vg3:vw}
-    {m3n:vw    vw:vg3     vss:m3n}
-    {vg3:vw    vss:m3n    vw:vg3}
-    {vss:m3n   vg3:vw     vw:m3n}
-    {vss:tsen  tsen:vss   vss:tsen}
+    {vg3:vw      vw:m3n2      m3n2:m3n1}
+    {m3n2:vw     vw:vg3       vss:m3n0}
+    {m3n1:m3n2   m3n2:vw      vw:vg3}
+    {m3n2:vw     vw:vg3       m3n0:vss}
+    {vg3:vw      vw:m3n2      m3n2:m3n1}
+    {m3n0:m3n1   m3n1:m3n2    vw:vg3}
+    {m3n0:m3n1   vw:vg3       m3n1:m3n0}
+    {vg3:vw      vss:m3n0     m3n0:m3n1}
+    {vss:m3n0    vw:vg3       m3n1:m3n2}
+    {vss:m3n0    m3n0:m3n1    vw:vg3}
+    {tsen:mtn    mtn:tsen     tsen:mtn}
+    {mtn:vss     vss:mtn      mtn:vss}
 }
 
 # M8 (y, vx) and M9 (vbn, vw) in a checkerboard, gate vbn
@@ -232,7 +243,7 @@ proc draw_tracks {spines} {
             dict lappend reach [list $zone $net] $y
         }
         set right [expr {max($right, $left + 0.5)}]
-        rect metal2 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+        rect metal2 [expr {$left - 0.15}] [expr {$y - $::track_half}] [expr {$right + 0.15}] [expr {$y + $::track_half}]
     }
     return $reach
 }
@@ -382,8 +393,8 @@ proc tie_strip {x1 x2 y tap contact net} {
 proc band {name x0 y0 tiers items diffusion contact tap tap_contact supply} {
     for {set t 0} {$t < $tiers} {incr t} {
         set gate_bottom [expr {$y0 + $t * $::tier_pitch}]
-        group "$name.$t.up"   [expr {$gate_bottom + 0.8}] $::track_pitch
-        group "$name.$t.down" [expr {$gate_bottom + $::unit_l - 0.8}] [expr {-$::track_pitch}]
+        group "$name.$t.up"   [expr {$gate_bottom + 0.7}] $::track_pitch
+        group "$name.$t.down" [expr {$gate_bottom + $::unit_l - 0.7}] [expr {-$::track_pitch}]
     }
     set top [expr {$y0 + ($tiers - 1) * $::tier_pitch + $::unit_l}]
     set y_low  [expr {$y0 - 0.83}]
@@ -493,9 +504,9 @@ snap internal
 # Tracks of the left column run right to the spines, those of the right
 # column run left to them, so the two columns never share a track.
 
-lassign [band a 0.0 0.0 3 [list dummy [list $array_vg1 vg1] dummy] \
+lassign [band a 0.0 0.0 3 [list dummy [list $array_vg1 vg1] dummy [list $array_vbn vbn] dummy] \
     ndiff ndc psd psc vss] a_right a_top
-lassign [band b 0.0 34.2 3 [list dummy [list $array_vg3 vg3] dummy [list $array_vbn vbn] dummy] \
+lassign [band b 0.0 34.2 3 [list dummy [list $array_vg3 vg3] dummy [list $array_m8c vg1] dummy] \
     ndiff ndc psd psc vss] b_right b_top
 set right_x0 [expr {max($a_right, $b_right) + 2.0}]
 dict set zones left  0.3

@@ -85,17 +85,17 @@ C {lab_pin.sym} -20 300 0 0 {name=l_m2_g lab=vg1}
 C {lab_pin.sym} 20 330 0 0 {name=l_m2_s lab=m2n[4:0],vx}
 C {lab_pin.sym} 20 300 0 0 {name=l_m2_b lab=vss}
 T {M2: 6 units in series, S2 = N Iref / (3 I_SQ), i_f2 = 3} 40 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=M1B[6:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 0 {name=l_m1b_d lab=vx,m1n[8:3]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=M1B[10:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 0 {name=l_m1b_d lab=vx,m1n[11:2]}
 C {lab_pin.sym} -20 460 0 0 {name=l_m1b_g lab=vg1}
-C {lab_pin.sym} 20 490 0 0 {name=l_m1b_s lab=m1n[8:2]}
+C {lab_pin.sym} 20 490 0 0 {name=l_m1b_s lab=m1n[11:1]}
 C {lab_pin.sym} 20 460 0 0 {name=l_m1b_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=M1A[1:0] l=10u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 550 0 0 {name=l_m1a_d lab=m1n[2:1]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=M1A l=10u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 550 0 0 {name=l_m1a_d lab=m1n[1]}
 C {lab_pin.sym} -20 580 0 0 {name=l_m1a_g lab=vg1}
-C {lab_pin.sym} 20 610 0 0 {name=l_m1a_s lab=m1n[1],vss}
+C {lab_pin.sym} 20 610 0 0 {name=l_m1a_s lab=vss}
 C {lab_pin.sym} 20 580 0 0 {name=l_m1a_b lab=vss}
-T {M1: 3 3 1 1 1 1 1 1 1 units, S2/S1 = 1.273 from (7) to (9)} 40 620 0 0 0.25 0.25 {}
+T {M1: 2 and 11 single units, S2/S1 = 1.918 from (7) to (9)} 40 620 0 0 0.25 0.25 {}
 
 T {Weak-inversion self-cascode} 400 170 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -104,12 +104,27 @@ C {lab_pin.sym} 380 300 0 0 {name=l_m4_g lab=vg3}
 C {lab_pin.sym} 420 330 0 0 {name=l_m4_s lab=vw}
 C {lab_pin.sym} 420 300 0 0 {name=l_m4_b lab=vss}
 T {M4: 10 units in parallel, S4 = 1, i_f4 0.05} 440 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 460 0 0 {name=M3[1:0] l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 430 0 0 {name=l_m3_d lab=vw,m3n}
-C {lab_pin.sym} 380 460 0 0 {name=l_m3_g lab=vg3}
-C {lab_pin.sym} 420 490 0 0 {name=l_m3_s lab=m3n,vss}
-C {lab_pin.sym} 420 460 0 0 {name=l_m3_b lab=vss}
-T {M3: 5 5 units, S4/S3 = 4 for V_x = phi_t ln 9} 440 500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 460 0 0 {name=M3D l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 430 0 0 {name=l_m3d_d lab=vw}
+C {lab_pin.sym} 380 460 0 0 {name=l_m3d_g lab=vg3}
+C {lab_pin.sym} 420 490 0 0 {name=l_m3d_s lab=m3n[2]}
+C {lab_pin.sym} 420 460 0 0 {name=l_m3d_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 580 0 0 {name=M3C l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 550 0 0 {name=l_m3c_d lab=m3n[2]}
+C {lab_pin.sym} 380 580 0 0 {name=l_m3c_g lab=vg3}
+C {lab_pin.sym} 420 610 0 0 {name=l_m3c_s lab=m3n[1]}
+C {lab_pin.sym} 420 580 0 0 {name=l_m3c_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M3B l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 0 {name=l_m3b_d lab=m3n[1]}
+C {lab_pin.sym} 380 700 0 0 {name=l_m3b_g lab=vg3}
+C {lab_pin.sym} 420 730 0 0 {name=l_m3b_s lab=m3n[0]}
+C {lab_pin.sym} 420 700 0 0 {name=l_m3b_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 820 0 0 {name=M3A l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 790 0 0 {name=l_m3a_d lab=m3n[0]}
+C {lab_pin.sym} 380 820 0 0 {name=l_m3a_g lab=vg3}
+C {lab_pin.sym} 420 850 0 0 {name=l_m3a_s lab=vss}
+C {lab_pin.sym} 420 820 0 0 {name=l_m3a_b lab=vss}
+T {M3: 5 5 5 5 units, S4/S3 = 8 for V_x = phi_t ln 17} 440 860 0 0 0.25 0.25 {}
 
 T {K pair and cascode} 800 170 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M9 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -129,12 +144,12 @@ C {lab_pin.sym} 820 590 0 0 {name=l_m8cb_d lab=vbp}
 C {lab_pin.sym} 780 620 0 0 {name=l_m8cb_g lab=vg1}
 C {lab_pin.sym} 820 650 0 0 {name=l_m8cb_s lab=m8cn}
 C {lab_pin.sym} 820 620 0 0 {name=l_m8cb_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=M8CA l=10u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=M8CA l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 710 0 0 {name=l_m8ca_d lab=m8cn}
 C {lab_pin.sym} 780 740 0 0 {name=l_m8ca_g lab=vg1}
 C {lab_pin.sym} 820 770 0 0 {name=l_m8ca_s lab=y}
 C {lab_pin.sym} 820 740 0 0 {name=l_m8ca_b lab=vss}
-T {M8c: 7 5 units, S 0.29, i_f 0.18 puts y at vbn} 840 780 0 0 0.25 0.25 {}
+T {M8c: 10 5 units, S 0.33, i_f 0.15 puts y at vbn} 840 780 0 0 0.25 0.25 {}
 
 T {Start-up} 1300 170 0 0 0.5 0.5 {}
 T {kick is high while pd is low and sense is low. sense is charged by MS, a
@@ -158,13 +173,18 @@ C {lab_pin.sym} 1280 460 0 0 {name=l_me_g lab=kick}
 C {lab_pin.sym} 1320 490 0 0 {name=l_me_s lab=tsen}
 C {lab_pin.sym} 1320 460 0 0 {name=l_me_b lab=vss}
 T {ME: minimum switch} 1340 500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 620 0 0 {name=MT l=10u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 590 0 0 {name=l_mt_d lab=tsen}
-C {lab_pin.sym} 1280 620 0 0 {name=l_mt_g lab=vg3}
-C {lab_pin.sym} 1320 650 0 0 {name=l_mt_s lab=vss}
-C {lab_pin.sym} 1320 620 0 0 {name=l_mt_b lab=vss}
-T {MT: 3 units in parallel, 1.2 S3, scaled with MS; MS wins
-once V_x exceeds 0.8 phi_t} 1340 660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 620 0 0 {name=MTB l=10u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 590 0 0 {name=l_mtb_d lab=tsen}
+C {lab_pin.sym} 1280 620 0 0 {name=l_mtb_g lab=vg3}
+C {lab_pin.sym} 1320 650 0 0 {name=l_mtb_s lab=mtn}
+C {lab_pin.sym} 1320 620 0 0 {name=l_mtb_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 740 0 0 {name=MTA l=10u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 710 0 0 {name=l_mta_d lab=mtn}
+C {lab_pin.sym} 1280 740 0 0 {name=l_mta_g lab=vg3}
+C {lab_pin.sym} 1320 770 0 0 {name=l_mta_s lab=vss}
+C {lab_pin.sym} 1320 740 0 0 {name=l_mta_b lab=vss}
+T {MT: 3 3 units, 1.2 S3, scaled with MS; MS wins
+once V_x exceeds 0.8 phi_t} 1340 780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MN1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l_mn1_s lab=vdda}
 C {lab_pin.sym} 1780 300 0 0 {name=l_mn1_g lab=pd}
