@@ -120,13 +120,13 @@ set ports {vdda vss pd pdb iref}
 # ------------------------------------------------------------------------------
 
 # Microns on the kit's 5 nm grid
-proc internal {value} {
+proc grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
-        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -501,8 +501,6 @@ snap internal
 # ------------------------------------------------------------------------------
 # Left column: nMOS arrays
 # ------------------------------------------------------------------------------
-# Tracks of the left column run right to the spines, those of the right
-# column run left to them, so the two columns never share a track.
 
 lassign [band a 0.0 0.0 3 [list dummy [list $array_vg1 vg1] dummy [list $array_vbn vbn] dummy] \
     ndiff ndc psd psc vss] a_right a_top
@@ -587,8 +585,8 @@ foreach net $ports {
     set x [dict get $spines $key]
     set ys [dict get $reach $key]
     set y [lindex [lsort -real $ys] 0]
-    box values [internal [expr {$x - 0.15}]] [internal [expr {$y - 0.15}]] \
-        [internal [expr {$x + 0.15}]] [internal [expr {$y + 0.15}]]
+    box values [grid [expr {$x - 0.15}]] [grid [expr {$y - 0.15}]] \
+        [grid [expr {$x + 0.15}]] [grid [expr {$y + 0.15}]]
     label $net FreeSans 0.3 0 0 0 c metal3
     port make $index
     incr index
