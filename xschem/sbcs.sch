@@ -21,36 +21,62 @@ C {ipin.sym} -800 -80 0 0 {name=p4 lab=pdb}
 C {opin.sym} -800 -40 0 0 {name=p5 lab=iref}
 
 T {pMOS mirror} 0 -150 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M7[1:0] l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l_m7_s lab=m7n,vdda}
-C {lab_pin.sym} -20 0 0 0 {name=l_m7_g lab=vbp}
-C {lab_pin.sym} 20 30 0 0 {name=l_m7_d lab=vbp,m7n}
-C {lab_pin.sym} 20 0 0 0 {name=l_m7_b lab=vdda}
-T {M7: 4 4 units, S 0.2, i_f 0.9; two rows for Early voltage} 40 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5[1:0] l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l_m5_s lab=m5n,vdda}
-C {lab_pin.sym} 280 0 0 0 {name=l_m5_g lab=vbp}
-C {lab_pin.sym} 320 30 0 0 {name=l_m5_d lab=vg1,m5n}
-C {lab_pin.sym} 320 0 0 0 {name=l_m5_b lab=vdda}
-T {M5: as M7, N = 1} 340 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6[1:0] l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l_m6_s lab=m6n,vdda}
-C {lab_pin.sym} 580 0 0 0 {name=l_m6_g lab=vbp}
-C {lab_pin.sym} 620 30 0 0 {name=l_m6_d lab=vbn,m6n}
-C {lab_pin.sym} 620 0 0 0 {name=l_m6_b lab=vdda}
-T {M6: as M7} 640 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M10[1:0] l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l_m10_s lab=m10n,vdda}
-C {lab_pin.sym} 880 0 0 0 {name=l_m10_g lab=vbp}
-C {lab_pin.sym} 920 30 0 0 {name=l_m10_d lab=vg3,m10n}
-C {lab_pin.sym} 920 0 0 0 {name=l_m10_b lab=vdda}
-T {M10: as M7} 940 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M11[1:0] l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l_m11_s lab=m11n,vdda}
-C {lab_pin.sym} 1180 0 0 0 {name=l_m11_g lab=vbp}
-C {lab_pin.sym} 1220 30 0 0 {name=l_m11_d lab=iref,m11n}
-C {lab_pin.sym} 1220 0 0 0 {name=l_m11_b lab=vdda}
-T {M11: as M7, output copy} 1240 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M7A l=10u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l_m7a_s lab=vdda}
+C {lab_pin.sym} -20 0 0 0 {name=l_m7a_g lab=vbp}
+C {lab_pin.sym} 20 30 0 0 {name=l_m7a_d lab=m7n[0]}
+C {lab_pin.sym} 20 0 0 0 {name=l_m7a_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M7B[3:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 90 0 0 {name=l_m7b_s lab=m7n[3:0]}
+C {lab_pin.sym} -20 120 0 0 {name=l_m7b_g lab=vbp}
+C {lab_pin.sym} 20 150 0 0 {name=l_m7b_d lab=vbp,m7n[3:1]}
+C {lab_pin.sym} 20 120 0 0 {name=l_m7b_b lab=vdda}
+T {M7: 2 1 1 1 1 units, S 0.022, i_f 8; the long
+series halves gm/I for matching and raises the Early voltage} 40 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5A l=10u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l_m5a_s lab=vdda}
+C {lab_pin.sym} 280 0 0 0 {name=l_m5a_g lab=vbp}
+C {lab_pin.sym} 320 30 0 0 {name=l_m5a_d lab=m5n[0]}
+C {lab_pin.sym} 320 0 0 0 {name=l_m5a_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 120 0 0 {name=M5B[3:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 90 0 0 {name=l_m5b_s lab=m5n[3:0]}
+C {lab_pin.sym} 280 120 0 0 {name=l_m5b_g lab=vbp}
+C {lab_pin.sym} 320 150 0 0 {name=l_m5b_d lab=vg1,m5n[3:1]}
+C {lab_pin.sym} 320 120 0 0 {name=l_m5b_b lab=vdda}
+T {M5: as M7, N = 1} 340 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6A l=10u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l_m6a_s lab=vdda}
+C {lab_pin.sym} 580 0 0 0 {name=l_m6a_g lab=vbp}
+C {lab_pin.sym} 620 30 0 0 {name=l_m6a_d lab=m6n[0]}
+C {lab_pin.sym} 620 0 0 0 {name=l_m6a_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 120 0 0 {name=M6B[3:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 90 0 0 {name=l_m6b_s lab=m6n[3:0]}
+C {lab_pin.sym} 580 120 0 0 {name=l_m6b_g lab=vbp}
+C {lab_pin.sym} 620 150 0 0 {name=l_m6b_d lab=vbn,m6n[3:1]}
+C {lab_pin.sym} 620 120 0 0 {name=l_m6b_b lab=vdda}
+T {M6: as M7} 640 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M10A l=10u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l_m10a_s lab=vdda}
+C {lab_pin.sym} 880 0 0 0 {name=l_m10a_g lab=vbp}
+C {lab_pin.sym} 920 30 0 0 {name=l_m10a_d lab=m10n[0]}
+C {lab_pin.sym} 920 0 0 0 {name=l_m10a_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 120 0 0 {name=M10B[3:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 90 0 0 {name=l_m10b_s lab=m10n[3:0]}
+C {lab_pin.sym} 880 120 0 0 {name=l_m10b_g lab=vbp}
+C {lab_pin.sym} 920 150 0 0 {name=l_m10b_d lab=vg3,m10n[3:1]}
+C {lab_pin.sym} 920 120 0 0 {name=l_m10b_b lab=vdda}
+T {M10: as M7} 940 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M11A l=10u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l_m11a_s lab=vdda}
+C {lab_pin.sym} 1180 0 0 0 {name=l_m11a_g lab=vbp}
+C {lab_pin.sym} 1220 30 0 0 {name=l_m11a_d lab=m11n[0]}
+C {lab_pin.sym} 1220 0 0 0 {name=l_m11a_b lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 120 0 0 {name=M11B[3:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 90 0 0 {name=l_m11b_s lab=m11n[3:0]}
+C {lab_pin.sym} 1180 120 0 0 {name=l_m11b_g lab=vbp}
+C {lab_pin.sym} 1220 150 0 0 {name=l_m11b_d lab=iref,m11n[3:1]}
+C {lab_pin.sym} 1220 120 0 0 {name=l_m11b_b lab=vdda}
+T {M11: as M7, output copy} 1240 160 0 0 0.25 0.25 {}
 
 T {Moderate-inversion self-cascode} 0 170 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M2[5:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -59,17 +85,17 @@ C {lab_pin.sym} -20 300 0 0 {name=l_m2_g lab=vg1}
 C {lab_pin.sym} 20 330 0 0 {name=l_m2_s lab=m2n[4:0],vx}
 C {lab_pin.sym} 20 300 0 0 {name=l_m2_b lab=vss}
 T {M2: 6 units in series, S2 = N Iref / (3 I_SQ), i_f2 = 3} 40 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=M1B[6:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 0 {name=l_m1b_d lab=vx,m1n[8:3]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=M1B[10:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 0 {name=l_m1b_d lab=vx,m1n[11:2]}
 C {lab_pin.sym} -20 460 0 0 {name=l_m1b_g lab=vg1}
-C {lab_pin.sym} 20 490 0 0 {name=l_m1b_s lab=m1n[8:2]}
+C {lab_pin.sym} 20 490 0 0 {name=l_m1b_s lab=m1n[11:1]}
 C {lab_pin.sym} 20 460 0 0 {name=l_m1b_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=M1A[1:0] l=10u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 550 0 0 {name=l_m1a_d lab=m1n[2:1]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=M1A l=10u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 550 0 0 {name=l_m1a_d lab=m1n[1]}
 C {lab_pin.sym} -20 580 0 0 {name=l_m1a_g lab=vg1}
-C {lab_pin.sym} 20 610 0 0 {name=l_m1a_s lab=m1n[1],vss}
+C {lab_pin.sym} 20 610 0 0 {name=l_m1a_s lab=vss}
 C {lab_pin.sym} 20 580 0 0 {name=l_m1a_b lab=vss}
-T {M1: 3 3 1 1 1 1 1 1 1 units, S2/S1 = 1.273 from (7) to (9)} 40 620 0 0 0.25 0.25 {}
+T {M1: 2 and 11 single units, S2/S1 = 1.918 from (7) to (9)} 40 620 0 0 0.25 0.25 {}
 
 T {Weak-inversion self-cascode} 400 170 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -78,12 +104,27 @@ C {lab_pin.sym} 380 300 0 0 {name=l_m4_g lab=vg3}
 C {lab_pin.sym} 420 330 0 0 {name=l_m4_s lab=vw}
 C {lab_pin.sym} 420 300 0 0 {name=l_m4_b lab=vss}
 T {M4: 10 units in parallel, S4 = 1, i_f4 0.05} 440 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 460 0 0 {name=M3[1:0] l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 430 0 0 {name=l_m3_d lab=vw,m3n}
-C {lab_pin.sym} 380 460 0 0 {name=l_m3_g lab=vg3}
-C {lab_pin.sym} 420 490 0 0 {name=l_m3_s lab=m3n,vss}
-C {lab_pin.sym} 420 460 0 0 {name=l_m3_b lab=vss}
-T {M3: 5 5 units, S4/S3 = 4 for V_x = phi_t ln 9} 440 500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 460 0 0 {name=M3D l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 430 0 0 {name=l_m3d_d lab=vw}
+C {lab_pin.sym} 380 460 0 0 {name=l_m3d_g lab=vg3}
+C {lab_pin.sym} 420 490 0 0 {name=l_m3d_s lab=m3n[2]}
+C {lab_pin.sym} 420 460 0 0 {name=l_m3d_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 580 0 0 {name=M3C l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 550 0 0 {name=l_m3c_d lab=m3n[2]}
+C {lab_pin.sym} 380 580 0 0 {name=l_m3c_g lab=vg3}
+C {lab_pin.sym} 420 610 0 0 {name=l_m3c_s lab=m3n[1]}
+C {lab_pin.sym} 420 580 0 0 {name=l_m3c_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M3B l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 0 {name=l_m3b_d lab=m3n[1]}
+C {lab_pin.sym} 380 700 0 0 {name=l_m3b_g lab=vg3}
+C {lab_pin.sym} 420 730 0 0 {name=l_m3b_s lab=m3n[0]}
+C {lab_pin.sym} 420 700 0 0 {name=l_m3b_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 820 0 0 {name=M3A l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 790 0 0 {name=l_m3a_d lab=m3n[0]}
+C {lab_pin.sym} 380 820 0 0 {name=l_m3a_g lab=vg3}
+C {lab_pin.sym} 420 850 0 0 {name=l_m3a_s lab=vss}
+C {lab_pin.sym} 420 820 0 0 {name=l_m3a_b lab=vss}
+T {M3: 5 5 5 5 units, S4/S3 = 8 for V_x = phi_t ln 17} 440 860 0 0 0.25 0.25 {}
 
 T {K pair and cascode} 800 170 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M9 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -103,12 +144,12 @@ C {lab_pin.sym} 820 590 0 0 {name=l_m8cb_d lab=vbp}
 C {lab_pin.sym} 780 620 0 0 {name=l_m8cb_g lab=vg1}
 C {lab_pin.sym} 820 650 0 0 {name=l_m8cb_s lab=m8cn}
 C {lab_pin.sym} 820 620 0 0 {name=l_m8cb_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=M8CA l=10u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=M8CA l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 710 0 0 {name=l_m8ca_d lab=m8cn}
 C {lab_pin.sym} 780 740 0 0 {name=l_m8ca_g lab=vg1}
 C {lab_pin.sym} 820 770 0 0 {name=l_m8ca_s lab=y}
 C {lab_pin.sym} 820 740 0 0 {name=l_m8ca_b lab=vss}
-T {M8c: 7 5 units, S 0.29, i_f 0.18 puts y at vbn} 840 780 0 0 0.25 0.25 {}
+T {M8c: 10 5 units, S 0.33, i_f 0.15 puts y at vbn} 840 780 0 0 0.25 0.25 {}
 
 T {Start-up} 1300 170 0 0 0.5 0.5 {}
 T {kick is high while pd is low and sense is low. sense is charged by MS, a
@@ -121,7 +162,7 @@ C {lab_pin.sym} 1320 270 0 0 {name=l_ms_s lab=vdda}
 C {lab_pin.sym} 1280 300 0 0 {name=l_ms_g lab=vbp}
 C {lab_pin.sym} 1320 330 0 0 {name=l_ms_d lab=sense}
 C {lab_pin.sym} 1320 300 0 0 {name=l_ms_b lab=vdda}
-T {MS: one unit, half the M7 current} 1340 340 0 0 0.25 0.25 {}
+T {MS: one unit, 4.5 times the M7 current} 1340 340 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l_c1_a lab=sense}
 C {lab_pin.sym} 1500 330 0 0 {name=l_c1_b lab=vss}
@@ -132,12 +173,18 @@ C {lab_pin.sym} 1280 460 0 0 {name=l_me_g lab=kick}
 C {lab_pin.sym} 1320 490 0 0 {name=l_me_s lab=tsen}
 C {lab_pin.sym} 1320 460 0 0 {name=l_me_b lab=vss}
 T {ME: minimum switch} 1340 500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 620 0 0 {name=MT[2:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 590 0 0 {name=l_mt_d lab=tsen,mtn[1:0]}
-C {lab_pin.sym} 1280 620 0 0 {name=l_mt_g lab=vg3}
-C {lab_pin.sym} 1320 650 0 0 {name=l_mt_s lab=mtn[1:0],vss}
-C {lab_pin.sym} 1320 620 0 0 {name=l_mt_b lab=vss}
-T {MT: 3 units in series, S3/7.5; MS wins once V_x exceeds 0.8 phi_t} 1340 660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 620 0 0 {name=MTB l=10u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 590 0 0 {name=l_mtb_d lab=tsen}
+C {lab_pin.sym} 1280 620 0 0 {name=l_mtb_g lab=vg3}
+C {lab_pin.sym} 1320 650 0 0 {name=l_mtb_s lab=mtn}
+C {lab_pin.sym} 1320 620 0 0 {name=l_mtb_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 740 0 0 {name=MTA l=10u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 710 0 0 {name=l_mta_d lab=mtn}
+C {lab_pin.sym} 1280 740 0 0 {name=l_mta_g lab=vg3}
+C {lab_pin.sym} 1320 770 0 0 {name=l_mta_s lab=vss}
+C {lab_pin.sym} 1320 740 0 0 {name=l_mta_b lab=vss}
+T {MT: 3 3 units, 1.2 S3, scaled with MS; MS wins
+once V_x exceeds 0.8 phi_t} 1340 780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MN1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l_mn1_s lab=vdda}
 C {lab_pin.sym} 1780 300 0 0 {name=l_mn1_g lab=pd}
@@ -199,33 +246,3 @@ C {lab_pin.sym} 1220 1030 0 0 {name=l_mc5_d lab=vbp}
 C {lab_pin.sym} 1220 1000 0 0 {name=l_mc5_b lab=vdda}
 T {MC5: vbp to vdda, 1 um long for low leakage} 1240 1040 0 0 0.25 0.25 {}
 
-T {Estimated wire loads} 1600 880 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1000 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 970 0 0 {name=l_cw1_a lab=vbp}
-C {lab_pin.sym} 1600 1030 0 0 {name=l_cw1_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 1000 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 970 0 0 {name=l_cw2_a lab=vg1}
-C {lab_pin.sym} 1700 1030 0 0 {name=l_cw2_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1000 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 970 0 0 {name=l_cw3_a lab=vg3}
-C {lab_pin.sym} 1800 1030 0 0 {name=l_cw3_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 1000 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1900 970 0 0 {name=l_cw4_a lab=vbn}
-C {lab_pin.sym} 1900 1030 0 0 {name=l_cw4_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1000 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 970 0 0 {name=l_cw5_a lab=vx}
-C {lab_pin.sym} 2000 1030 0 0 {name=l_cw5_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 970 0 0 {name=l_cw6_a lab=vw}
-C {lab_pin.sym} 2100 1030 0 0 {name=l_cw6_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 1000 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2200 970 0 0 {name=l_cw7_a lab=iref}
-C {lab_pin.sym} 2200 1030 0 0 {name=l_cw7_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 1000 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2300 970 0 0 {name=l_cw8_a lab=pd}
-C {lab_pin.sym} 2300 1030 0 0 {name=l_cw8_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1000 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 970 0 0 {name=l_cw9_a lab=pdb}
-C {lab_pin.sym} 2400 1030 0 0 {name=l_cw9_b lab=vss}
-T {5 fF on the core nets, 10 fF on iref, pd and pdb, which run to the
-bias cell and the level shifter.} 1600 1060 0 0 0.25 0.25 {}
