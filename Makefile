@@ -12,7 +12,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup netlist sizing cosim layout nodeset crossings test tcltest signoff main clean
 
-all: netlist sizing cosim
+all: netlist sizing cosim layout
 
 setup:
 	bash scripts/setup.sh
