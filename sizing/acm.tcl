@@ -241,7 +241,9 @@ proc acm::solve {inputs sizes {offset_mv 0.0}} {
 # Holds a set of aspect ratios to the design target: the reference current
 # within tolerance_pct and i_f2 within a tenth of its target.
 proc acm::verify {inputs sizes {tolerance_pct 5.0}} {
-    set result [solve $inputs $sizes]
+    if {[catch {solve $inputs $sizes} result]} {
+        error "sizes give $result"
+    }
     set target [dict get $inputs iref_na]
     set error_pct [expr {100.0 * ([dict get $result iref_na] / $target - 1.0)}]
     if {abs($error_pct) > $tolerance_pct} {

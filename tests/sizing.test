@@ -178,7 +178,7 @@ test script-project {the project's inputs size and verify} -body {
     lassign [size $config] status output
     list $status [regexp {drawn sizes give ([0-9.]+) nA} $output -> current] \
         [expr {$current > 9.5 && $current < 10.5}] \
-        [regexp {\nM1 +n .* 2 1 1 1 1 1 1 1 1 1 1 1\n} $output]
+        [regexp {\nM1 +n .* 3 2 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1\n} $output]
 } -result {0 1 1 1}
 
 test script-swapped {an inverted S4/S3 in the input file stops the script} -body {
