@@ -85,17 +85,22 @@ C {lab_pin.sym} -20 300 0 0 {name=l_m2_g lab=vg1}
 C {lab_pin.sym} 20 330 0 0 {name=l_m2_s lab=m2n[4:0],vx}
 C {lab_pin.sym} 20 300 0 0 {name=l_m2_b lab=vss}
 T {M2: 6 units in series, S2 = N Iref / (3 I_SQ), i_f2 = 3} 40 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=M1B[10:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 0 {name=l_m1b_d lab=vx,m1n[11:2]}
-C {lab_pin.sym} -20 460 0 0 {name=l_m1b_g lab=vg1}
-C {lab_pin.sym} 20 490 0 0 {name=l_m1b_s lab=m1n[11:1]}
-C {lab_pin.sym} 20 460 0 0 {name=l_m1b_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=M1A l=10u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 550 0 0 {name=l_m1a_d lab=m1n[1]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=M1C[15:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 0 {name=l_m1c_d lab=vx,m1n[16:2]}
+C {lab_pin.sym} -20 460 0 0 {name=l_m1c_g lab=vg1}
+C {lab_pin.sym} 20 490 0 0 {name=l_m1c_s lab=m1n[16:1]}
+C {lab_pin.sym} 20 460 0 0 {name=l_m1c_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 520 0 0 {name=M1B l=10u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 490 0 0 {name=l_m1b_d lab=m1n[1]}
+C {lab_pin.sym} 130 520 0 0 {name=l_m1b_g lab=vg1}
+C {lab_pin.sym} 170 550 0 0 {name=l_m1b_s lab=m1n[0]}
+C {lab_pin.sym} 170 520 0 0 {name=l_m1b_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=M1A l=10u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 550 0 0 {name=l_m1a_d lab=m1n[0]}
 C {lab_pin.sym} -20 580 0 0 {name=l_m1a_g lab=vg1}
 C {lab_pin.sym} 20 610 0 0 {name=l_m1a_s lab=vss}
 C {lab_pin.sym} 20 580 0 0 {name=l_m1a_b lab=vss}
-T {M1: 2 and 11 single units, S2/S1 = 1.918 from (7) to (9)} 40 620 0 0 0.25 0.25 {}
+T {M1: 3, 2 and 16 single units, S2/S1 = 2.81 from (7) to (9)} 40 620 0 0 0.25 0.25 {}
 
 T {Weak-inversion self-cascode} 400 170 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -104,27 +109,12 @@ C {lab_pin.sym} 380 300 0 0 {name=l_m4_g lab=vg3}
 C {lab_pin.sym} 420 330 0 0 {name=l_m4_s lab=vw}
 C {lab_pin.sym} 420 300 0 0 {name=l_m4_b lab=vss}
 T {M4: 10 units in parallel, S4 = 1, i_f4 0.05} 440 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 460 0 0 {name=M3D l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 430 0 0 {name=l_m3d_d lab=vw}
-C {lab_pin.sym} 380 460 0 0 {name=l_m3d_g lab=vg3}
-C {lab_pin.sym} 420 490 0 0 {name=l_m3d_s lab=m3n[2]}
-C {lab_pin.sym} 420 460 0 0 {name=l_m3d_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 580 0 0 {name=M3C l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 550 0 0 {name=l_m3c_d lab=m3n[2]}
-C {lab_pin.sym} 380 580 0 0 {name=l_m3c_g lab=vg3}
-C {lab_pin.sym} 420 610 0 0 {name=l_m3c_s lab=m3n[1]}
-C {lab_pin.sym} 420 580 0 0 {name=l_m3c_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M3B l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 670 0 0 {name=l_m3b_d lab=m3n[1]}
-C {lab_pin.sym} 380 700 0 0 {name=l_m3b_g lab=vg3}
-C {lab_pin.sym} 420 730 0 0 {name=l_m3b_s lab=m3n[0]}
-C {lab_pin.sym} 420 700 0 0 {name=l_m3b_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 820 0 0 {name=M3A l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 790 0 0 {name=l_m3a_d lab=m3n[0]}
-C {lab_pin.sym} 380 820 0 0 {name=l_m3a_g lab=vg3}
-C {lab_pin.sym} 420 850 0 0 {name=l_m3a_s lab=vss}
-C {lab_pin.sym} 420 820 0 0 {name=l_m3a_b lab=vss}
-T {M3: 5 5 5 5 units, S4/S3 = 8 for V_x = phi_t ln 17} 440 860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 460 0 0 {name=M3[7:0] l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 430 0 0 {name=l_m3_d lab=vw,m3n[6:0]}
+C {lab_pin.sym} 380 460 0 0 {name=l_m3_g lab=vg3}
+C {lab_pin.sym} 420 490 0 0 {name=l_m3_s lab=m3n[6:0],vss}
+C {lab_pin.sym} 420 460 0 0 {name=l_m3_b lab=vss}
+T {M3: eight columns of 5 units, S4/S3 = 16 for V_x = phi_t ln 33} 440 500 0 0 0.25 0.25 {}
 
 T {K pair and cascode} 800 170 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M9 l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -139,17 +129,17 @@ C {lab_pin.sym} 780 460 0 0 {name=l_m8_g lab=vbn}
 C {lab_pin.sym} 820 490 0 0 {name=l_m8_s lab=vx}
 C {lab_pin.sym} 820 460 0 0 {name=l_m8_b lab=vss}
 T {M8: as M9, K = 1} 840 500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=M8CB l=10u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=M8CB l=10u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 590 0 0 {name=l_m8cb_d lab=vbp}
 C {lab_pin.sym} 780 620 0 0 {name=l_m8cb_g lab=vg1}
 C {lab_pin.sym} 820 650 0 0 {name=l_m8cb_s lab=m8cn}
 C {lab_pin.sym} 820 620 0 0 {name=l_m8cb_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=M8CA l=10u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=M8CA l=10u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 710 0 0 {name=l_m8ca_d lab=m8cn}
 C {lab_pin.sym} 780 740 0 0 {name=l_m8ca_g lab=vg1}
 C {lab_pin.sym} 820 770 0 0 {name=l_m8ca_s lab=y}
 C {lab_pin.sym} 820 740 0 0 {name=l_m8ca_b lab=vss}
-T {M8c: 10 5 units, S 0.33, i_f 0.15 puts y at vbn} 840 780 0 0 0.25 0.25 {}
+T {M8c: 9 7 units, S 0.39, i_f 0.13 puts y at vbn} 840 780 0 0 0.25 0.25 {}
 
 T {Start-up} 1300 170 0 0 0.5 0.5 {}
 T {kick is high while pd is low and sense is low. sense is charged by MS, a
@@ -173,7 +163,7 @@ C {lab_pin.sym} 1280 460 0 0 {name=l_me_g lab=kick}
 C {lab_pin.sym} 1320 490 0 0 {name=l_me_s lab=tsen}
 C {lab_pin.sym} 1320 460 0 0 {name=l_me_b lab=vss}
 T {ME: minimum switch} 1340 500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 620 0 0 {name=MTB l=10u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 620 0 0 {name=MTB l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 590 0 0 {name=l_mtb_d lab=tsen}
 C {lab_pin.sym} 1280 620 0 0 {name=l_mtb_g lab=vg3}
 C {lab_pin.sym} 1320 650 0 0 {name=l_mtb_s lab=mtn}
@@ -183,7 +173,7 @@ C {lab_pin.sym} 1320 710 0 0 {name=l_mta_d lab=mtn}
 C {lab_pin.sym} 1280 740 0 0 {name=l_mta_g lab=vg3}
 C {lab_pin.sym} 1320 770 0 0 {name=l_mta_s lab=vss}
 C {lab_pin.sym} 1320 740 0 0 {name=l_mta_b lab=vss}
-T {MT: 3 3 units, 1.2 S3, scaled with MS; MS wins
+T {MT: 3 1 units, 1.2 S3, scaled with MS; MS wins
 once V_x exceeds 0.8 phi_t} 1340 780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MN1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l_mn1_s lab=vdda}
