@@ -29,41 +29,54 @@ set tracks_max    20
 # Unit arrays
 # ------------------------------------------------------------------------------
 
-# M1/M2 common centroid, gate vg1
+# M1/M2 common centroid, gate vg1. The three M1 strips that hold the
+# parallel columns sit at the centre, the series strips and the two M2
+# strips mirror-wise about it.
 set array_vg1 {
-    {vss:m1n1    m1n1:_m1n2   _m1n2:m1n3}
-    {vx:_m2n0    _m2n0:_m2n1  _m2n1:m2n2}
-    {vss:m1n1    m1n3:_m1n4   _m1n4:m1n5}
-    {-           m1n11:vx     -}
-    {m1n5:_m1n6  _m1n6:_m1n7  _m1n7:m1n8}
-    {m2n2:_m2n3  _m2n3:_m2n4  _m2n4:vg1}
-    {m1n8:_m1n9  _m1n9:_m1n10 _m1n10:m1n11}
+    {m1n12:_m1n11  _m1n11:_m1n10 _m1n10:m1n9}
+    {m1n6:_m1n5    _m1n5:_m1n4   _m1n4:m1n3}
+    {vx:_m2n0      _m2n0:_m2n1   _m2n1:m2n2}
+    {vss:m1n1      m1n1:m1n2     m1n2:m1n3}
+    {vss:m1n1      m1n15:_m1n16  _m1n16:m1n17}
+    {vss:m1n1      m1n1:m1n2     vx:m1n17}
+    {m2n2:_m2n3    _m2n3:_m2n4   _m2n4:vg1}
+    {m1n6:_m1n7    _m1n7:_m1n8   _m1n8:m1n9}
+    {m1n12:_m1n13  _m1n13:_m1n14 _m1n14:m1n15}
 }
 
 # M8c, gate vg1
 set array_m8c {
-    {y:m8cn      m8cn:y       y:m8cn}
-    {y:m8cn      m8cn:y       y:m8cn}
-    {y:m8cn      m8cn:y       y:m8cn}
-    {y:m8cn      m8cn:vbp     vbp:m8cn}
-    {m8cn:vbp    vbp:m8cn     m8cn:vbp}
+    {y:m8cn      m8cn:y      y:m8cn}
+    {y:m8cn      m8cn:y      y:m8cn}
+    {y:m8cn      m8cn:y      y:m8cn}
+    {m8cn:vbp    vbp:m8cn    m8cn:vbp}
+    {m8cn:vbp    vbp:m8cn    m8cn:vbp}
+    {m8cn:vbp    -           -}
 }
 
-# M3/M4 common centroid, point-symmetric about the array centre, then MT,
-# gate vg3
+# M3/M4 common centroid, then MT, gate vg3. M3 is five chains of eight
+# units, each over three strips with an M4 unit at its vw end. Two chains
+# are drawn upside down, and the strip order puts both centroids at the
+# middle of the array.
 set array_vg3 {
-    {vg3:vw      vw:m3n2      m3n2:m3n1}
-    {m3n2:vw     vw:vg3       vss:m3n0}
-    {m3n1:m3n2   m3n2:vw      vw:vg3}
-    {m3n2:vw     vw:vg3       m3n0:vss}
-    {vg3:vw      vw:m3n2      m3n2:m3n1}
-    {m3n0:m3n1   m3n1:m3n2    vw:vg3}
-    {m3n0:m3n1   vw:vg3       m3n1:m3n0}
-    {vg3:vw      vss:m3n0     m3n0:m3n1}
-    {vss:m3n0    vw:vg3       m3n1:m3n2}
-    {vss:m3n0    m3n0:m3n1    vw:vg3}
-    {tsen:mtn    mtn:tsen     tsen:mtn}
-    {mtn:vss     vss:mtn      mtn:vss}
+    {vss:m3n1    m3n1:m3n2   m3n2:m3n3}
+    {vss:m3n1    m3n1:m3n2   m3n2:m3n3}
+    {m3n6:m3n5   m3n5:m3n4   m3n4:m3n3}
+    {vg3:vw      vw:vg3      vg3:vw}
+    {m3n6:m3n7   m3n7:vw     vw:vg3}
+    {m3n3:m3n4   m3n4:m3n5   m3n5:m3n6}
+    {mtn:vss     vss:mtn     mtn:vss}
+    {m3n6:m3n7   m3n7:vw     vw:vg3}
+    {m3n3:m3n2   m3n2:m3n1   m3n1:vss}
+    {vg3:vw      vw:m3n7     m3n7:m3n6}
+    {m3n6:m3n7   m3n7:vw     vw:vg3}
+    {m3n3:m3n2   m3n2:m3n1   m3n1:vss}
+    {m3n6:m3n5   m3n5:m3n4   m3n4:m3n3}
+    {m3n3:m3n4   m3n4:m3n5   m3n5:m3n6}
+    {vg3:vw      vw:m3n7     m3n7:m3n6}
+    {vss:m3n1    m3n1:m3n2   m3n2:m3n3}
+    {vg3:vw      vw:vg3      tsen:mtn}
+    {m3n6:m3n5   m3n5:m3n4   m3n4:m3n3}
 }
 
 # M8 (y, vx) and M9 (vbn, vw) in a checkerboard, gate vbn
