@@ -120,10 +120,10 @@ set small_n {
     vg1 {pd 0.15 0.13} _c1n {pd 0.15 0.13} vss {pd 0.15 0.13} _c2n {pd 0.15 0.13} vg3 |
     vbn {pd 0.15 0.13} _c3n {pd 0.15 0.13} vss {pd 0.15 0.13} _c4n {pd 0.15 0.13} sense
         {kick 0.15 0.13} tsen |
-    vbp {kick 0.15 0.13} _kn {kick 0.15 0.13} vss {sense 0.3 0.3} kick {pd 0.3 0.3} vss
+    vbp {kick 0.15 0.13} _kn {kick 0.15 0.13} vss {sense 0.3 0.6} kick {pd 0.3 0.6} vss
 }
 set small_p {
-    kick {sense 0.3 0.3} _norn {pd 0.3 0.3} vdda {pdb 0.15 1.0} vbp
+    kick {sense 0.3 0.6} _norn {pd 0.3 0.6} vdda {pdb 0.15 1.0} vbp
 }
 
 set ports {vdda vss pd pdb iref}

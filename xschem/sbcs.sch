@@ -175,28 +175,29 @@ C {lab_pin.sym} 1320 770 0 0 {name=l_mta_s lab=vss}
 C {lab_pin.sym} 1320 740 0 0 {name=l_mta_b lab=vss}
 T {MT: 3 1 units, 1.2 S3, scaled with MS; MS wins
 once V_x exceeds 0.8 phi_t} 1340 780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MN1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MN1 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l_mn1_s lab=vdda}
 C {lab_pin.sym} 1780 300 0 0 {name=l_mn1_g lab=pd}
 C {lab_pin.sym} 1820 330 0 0 {name=l_mn1_d lab=norn}
 C {lab_pin.sym} 1820 300 0 0 {name=l_mn1_b lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 420 0 0 {name=MN2 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 420 0 0 {name=MN2 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 390 0 0 {name=l_mn2_s lab=norn}
 C {lab_pin.sym} 1780 420 0 0 {name=l_mn2_g lab=sense}
 C {lab_pin.sym} 1820 450 0 0 {name=l_mn2_d lab=kick}
 C {lab_pin.sym} 1820 420 0 0 {name=l_mn2_b lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 560 0 0 {name=MN3 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 560 0 0 {name=MN3 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 530 0 0 {name=l_mn3_d lab=kick}
 C {lab_pin.sym} 1780 560 0 0 {name=l_mn3_g lab=sense}
 C {lab_pin.sym} 1820 590 0 0 {name=l_mn3_s lab=vss}
 C {lab_pin.sym} 1820 560 0 0 {name=l_mn3_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 560 0 0 {name=MN4 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 560 0 0 {name=MN4 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 530 0 0 {name=l_mn4_d lab=kick}
 C {lab_pin.sym} 1980 560 0 0 {name=l_mn4_g lab=pd}
 C {lab_pin.sym} 2020 590 0 0 {name=l_mn4_s lab=vss}
 C {lab_pin.sym} 2020 560 0 0 {name=l_mn4_b lab=vss}
-T {MN1 to MN4: NOR of sense and pd. 0.3 um devices: with minimum ones
-ngspice stopped on a 1 us ramp at slow_cold (timestep too small at pd).} 1840 620 0 0 0.25 0.25 {}
+T {MN1 to MN4: NOR of sense and pd, 0.3 um wide and 0.6 um long. With
+shorter devices ngspice stopped on the pd node (timestep too small) as the
+kick let go, on a 1 us ramp at slow_cold and in some mismatch samples.} 1840 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 300 0 0 {name=MK[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 270 0 0 {name=l_mk_d lab=vbp,kn}
 C {lab_pin.sym} 2180 300 0 0 {name=l_mk_g lab=kick}
