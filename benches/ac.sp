@@ -1,5 +1,5 @@
 * ==============================================================================
-* ac.sp  Closed-loop gain, OTA gain, high-pass corner and input current
+* ac.sp  Closed-loop gain, OTA gain and input-node currents
 * ==============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -10,8 +10,6 @@
 .include ../build/netlist/fb_caps.spice
 .include ../build/netlist/pseudo_res.spice
 .include ../build/netlist/fast_settle.spice
-.include ../build/netlist/level_shift.spice
-.include ../spice/ecg_channel.spice
 .include electrodes.inc
 
 .param vdd=1.2 vddd=1.2
@@ -22,89 +20,186 @@
 * ------------------------------------------------------------------------------
 
 vdda  vdda 0 {vdd}
-vddd  vddd 0 {vddd}
 vpd   pd   0 0
+vpdb  pdb  0 {vdd}
 vfs   fs   0 0
 
 * ------------------------------------------------------------------------------
-* Electrodes: 1 V differential AC, 300 mV offset
+* The amplifier of amp.spice, with an ammeter on every branch of each input
+* ------------------------------------------------------------------------------
+
+xsbcs  vdda 0 pd pdb iref                      sbcs
+xbias  vdda 0 pd pdb iref vcm vbp vbpc vpr     bias
+xota   vdda 0 pd pdb vbp vbpc inp_g inn_g out  ota
+xcaps  elp eln inp inn out vcm                 fb_caps
+xresn  inn_r out vpr 0                         pseudo_res
+xresp  inp_r vcm vpr 0                         pseudo_res
+xfast  vdda 0 fs pdb vcm inn_s out inp_s       fast_settle
+
+* positive current leaves the input node
+vgatep  inp inp_g 0
+vgaten  inn inn_g 0
+vswp    inp inp_s 0
+vswn    inn inn_s 0
+vchainp inp inp_r 0
+vchainn inn inn_r 0
+
+* ------------------------------------------------------------------------------
+* Electrodes: 1 V differential AC, 300 mV offset, next stage on out
 * ------------------------------------------------------------------------------
 
 vsp   sp 0 dc {bench_cm + offset/2} ac 0.5
 vsn   sn 0 dc {bench_cm - offset/2} ac 0.5 180
 xep   sp elp electrode
 xen   sn eln electrode
-
-xdut  vdda vddd 0 elp eln out vcm pd fs ecg_channel
 cload out 0 2p
 
 * ------------------------------------------------------------------------------
-* Switch fixture
+* Replicas, each fed by buffered copies of the amplifier's nodes
 * ------------------------------------------------------------------------------
 
-* A copy of the fast-settle cell, open, with its input terminals held at vcm
-* (a buffered copy of vcm) and its output terminal 0.3 V above or below, the output extremes at which
-* a plain NMOS switch would leak into the floating input.
-efvcm   fvcm   0 vcm 0 1
-xfsw    vdda 0 0 vdda fvcm fsw fswout fswp fast_settle
-vfsw    fsw    fvcm 0
-vfswp   fswp   fvcm 0
-vfswout fswout fvcm 0
+* Zero-bias current of a chain: I0 is phi_t times its conductance at zero
+* bias, taken from 1 mV either way about vcm.
+ecopyvcm  rvcm   0 vcm 0 1
+vzerohigh rhigh  rvcm dc 1m
+vzerolow  rlow   rvcm dc -1m
+xzerohigh rhigh vcm vpr 0 pseudo_res
+xzerolow  rlow  vcm vpr 0 pseudo_res
+
+* Junction leakage of a chain held at the input voltage on both ends. It
+* counts every diffusion of the chain, so it bounds the input-side part.
+ecopyinp  rinp   0 inp 0 1
+vjunction rinp   rjunc 0
+xjunction rjunc rjunc vpr 0 pseudo_res
+
+* Open switches with their input terminals at vcm and the output terminal
+* 0.3 V above and below it, where a plain NMOS switch would leak.
+evcmhigh  southigh 0 vcm 0 1
+evcmlow   soutlow  0 vcm 0 1
+vouthigh  outhigh southigh 0.3
+voutlow   outlow  soutlow  -0.3
+vswhighn  rvcm sinhn 0
+vswhighp  rvcm sinhp 0
+vswlown   rvcm sinln 0
+vswlowp   rvcm sinlp 0
+xswhigh   vdda 0 0 pdb rvcm sinhn outhigh sinhp fast_settle
+xswlow    vdda 0 0 pdb rvcm sinln outlow  sinlp fast_settle
+
+bphit phit 0 v=8.617333e-5*(temper+273.15)
 
 * The input nodes sit on teraohms, where Newton's method alone often fails.
-* It converges from the typical operating point of the whole channel.
-.include channel_typ.nodeset
+* It converges from the typical operating point of the amplifier.
+.include stab_typ.nodeset
 
-* Femtoampere input currents need a tight absolute tolerance, and the 202
-* capacitor units need far more Newton steps than the default 100.
+* Femtoampere input currents need a tight absolute tolerance.
 .options itl1=20000 abstol=1e-16
 
 .control
 set num_threads=1
 
-* operating point of the amplifying state
+* ------------------------------------------------------------------------------
+* Operating point of the amplifying state
+* ------------------------------------------------------------------------------
+
 op
+
+let gate_p_fa   = 1e15 * i(vgatep)
+let gate_n_fa   = 1e15 * i(vgaten)
+let switch_p_fa = 1e15 * i(vswp)
+let switch_n_fa = 1e15 * i(vswn)
+let chain_p_fa  = 1e15 * i(vchainp)
+let chain_n_fa  = 1e15 * i(vchainn)
+let junction_fa = 1e15 * i(vjunction)
+let ip_fa = -chain_p_fa
+let in_fa = -chain_n_fa
+let i0_fa = 1e15 * v(phit) * (i(vzerolow) - i(vzerohigh)) / 2m
+let imbalance_fa = in_fa - ip_fa
+
+let replica_pa = 1e12 * @n.xbias.xmnrr.nsg13_lv_nmos[ids]
+let replica_gate_pa = 1e12 * abs(@n.xbias.xmnf1.nsg13_lv_nmos[ige])
+
+let out_vcm_mv = 1e3 * (v(out) - v(vcm))
+let tail_vds_v = v(xota.tail)
+let pair_vds_v = min(v(xota.d1), v(xota.d2)) - v(xota.tail)
+let cascode_vds_v = min(v(xota.mir) - v(xota.d1), v(xota.x) - v(xota.d2))
+let mirror_vsd_v = v(vdda) - v(xota.x)
+let drain_gate_p_mv = 1e3 * (v(xota.d2) - v(inp))
+let drain_gate_n_mv = 1e3 * (v(xota.d1) - v(inn))
+let satmin_v = 4 * v(phit)
+
+let sw_high_n_fa = 1e15 * i(vswhighn)
+let sw_high_p_fa = 1e15 * i(vswhighp)
+let sw_low_n_fa  = 1e15 * i(vswlown)
+let sw_low_p_fa  = 1e15 * i(vswlowp)
+let sw_diff_fa = max(abs(sw_high_n_fa - sw_high_p_fa), abs(sw_low_n_fa - sw_low_p_fa))
+
+* ------------------------------------------------------------------------------
+* Is this the amplifying state?
+* ------------------------------------------------------------------------------
+
+* Capacitors carry no current at a true DC point, so the three branches of
+* each floating input must add up to zero. A transient fallback leaves the
+* input capacitors charging, and the sum then shows their current. The
+* branch currents come out of the solver in steps of about 2 fA.
+let residual_p_fa = abs(gate_p_fa + switch_p_fa + chain_p_fa)
+let residual_n_fa = abs(gate_n_fa + switch_n_fa + chain_n_fa)
+let dc_ok = (residual_p_fa lt 10) * (residual_n_fa lt 10)
+let out_ok = (abs(out_vcm_mv) lt 100) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
+let servo_ok = replica_pa gt 10 * replica_gate_pa
+let buffer_ok = abs(v(vcm) - v(xbias.vref)) lt 0.05
+let tail_ok = (tail_vds_v gt satmin_v) * (pair_vds_v gt 0)
+let valid = dc_ok * out_ok * servo_ok * buffer_ok * tail_ok
+
+
+echo "state: dc $&dc_ok, output $&out_ok, servo $&servo_ok, vcm buffer $&buffer_ok, tail $&tail_ok"
+echo "residuals (fA): $&residual_p_fa $&residual_n_fa"
+
+if valid eq 0
+  echo "not the amplifying state; no figures"
+  quit
+end
+
 echo "vcm_v = $&v(vcm)"
-echo "out_dc_v = $&v(out)"
-echo "inp_dc_v = $&v(xdut.xamp.inp)"
-echo "inn_dc_v = $&v(xdut.xamp.inn)"
-echo "vpr_v = $&v(xdut.vpr)"
+echo "vpr_v = $&v(vpr)"
+echo "replica_pa = $&replica_pa"
+echo "replica_gate_pa = $&replica_gate_pa"
+echo "out_vcm_mv = $&out_vcm_mv"
+echo "ip_gate_fa = $&gate_p_fa"
+echo "ip_switch_fa = $&switch_p_fa"
+echo "ip_fa = $&ip_fa"
+echo "in_gate_fa = $&gate_n_fa"
+echo "in_switch_fa = $&switch_n_fa"
+echo "junction_bound_fa = $&junction_fa"
+echo "in_fa = $&in_fa"
+echo "imbalance_fa = $&imbalance_fa"
+echo "i0_fa = $&i0_fa"
+echo "sw_high_n_fa = $&sw_high_n_fa"
+echo "sw_high_p_fa = $&sw_high_p_fa"
+echo "sw_low_n_fa = $&sw_low_n_fa"
+echo "sw_low_p_fa = $&sw_low_p_fa"
+echo "sw_diff_fa = $&sw_diff_fa"
+echo "drain_n_v = $&v(xota.d1)"
+echo "drain_p_v = $&v(xota.d2)"
+echo "drain_gate_n_mv = $&drain_gate_n_mv"
+echo "drain_gate_p_mv = $&drain_gate_p_mv"
+echo "tail_vds_v = $&tail_vds_v"
+echo "pair_vds_v = $&pair_vds_v"
+echo "cascode_vds_v = $&cascode_vds_v"
+echo "mirror_vsd_v = $&mirror_vsd_v"
+echo "satmin_v = $&satmin_v"
 
-* headroom: tail device, and the second-stage PMOS gate below vdda
-let tail_headroom_v = v(xdut.xamp.xota.tail)
-let gate2_headroom_v = v(vdda) - v(xdut.xamp.xota.x)
-echo "tail_headroom_v = $&tail_headroom_v"
-echo "gate2_headroom_v = $&gate2_headroom_v"
+* ------------------------------------------------------------------------------
+* Closed-loop and open-loop response
+* ------------------------------------------------------------------------------
 
-* Input-node current: at DC the pseudo-resistor carries everything that
-* flows into the floating node (gate, switch and junction currents)
-let iin_p_fa = 1e15 * abs(@n.xdut.xamp.xresp.xm1.nsg13_lv_nmos[ids])
-let iin_n_fa = 1e15 * abs(@n.xdut.xamp.xresn.xm1.nsg13_lv_nmos[ids])
-let iin_fa = (iin_p_fa + iin_n_fa + abs(iin_p_fa - iin_n_fa)) / 2
-echo "iin_p_fa = $&iin_p_fa"
-echo "iin_n_fa = $&iin_n_fa"
-echo "iin_fa = $&iin_fa"
-
-* switch leakage with the output at vcm +/- 0.3 V
-alter vfswout dc = 0.3
-op
-let iswitch_high_fa = 1e15 * abs(i(vfsw))
-alter vfswout dc = -0.3
-op
-let iswitch_low_fa = 1e15 * abs(i(vfsw))
-let iswitch_fa = (op2.iswitch_high_fa + iswitch_low_fa + abs(op2.iswitch_high_fa - iswitch_low_fa)) / 2
-echo "iswitch_fa = $&iswitch_fa"
-alter vfswout dc = 0
-
-* closed-loop response
 ac dec 20 0.01 1meg
 let gain = v(out) / (v(sp) - v(sn))
 let gain_db = db(gain)
-let ota = v(out) / (v(xdut.xamp.inp) - v(xdut.xamp.inn))
+let ota = v(out) / (v(inp) - v(inn))
 let ota_db = db(ota)
 meas ac gain_10hz_db find gain_db at=10
 meas ac gain_mid_db max gain_db from=1 to=1k
-meas ac ota_gain_db find ota_db at=1
+meas ac ota_gain_db find ota_db at=0.1
 meas ac ota_gain_10hz_db find ota_db at=10
 let corner_level = gain_mid_db - 3
 meas ac hp_corner_hz when gain_db=corner_level rise=1
