@@ -10,6 +10,7 @@
 .include ../build/netlist/fb_caps.spice
 .include ../build/netlist/pseudo_res.spice
 .include ../build/netlist/fast_settle.spice
+.include ../build/netlist/level_shift.spice
 .include electrodes.inc
 
 .param vdd=1.2 vddd=1.2
@@ -20,13 +21,20 @@
 * ------------------------------------------------------------------------------
 
 vdda  vdda 0 {vdd}
-vpd   pd   0 0
-vpdb  pdb  0 {vdd}
+vddd  vddd 0 {vddd}
+vpdin pdin 0 0
 vfs   fs   0 0
+
+* pd and pdb from the shifter, as in the channel; with ideal levels on the
+* clamps the operating point at typ fell back to a transient
+xshift_pd  vdda vddd 0 pdin pd pdb  level_shift
 
 * ------------------------------------------------------------------------------
 * The amplifier of amp.spice, with an ammeter on every branch of each input
 * ------------------------------------------------------------------------------
+
+* The junction part of each input current is the diffusion of the chain's
+* input-side device (xm1 of pseudo_res), read from the device itself.
 
 xsbcs  vdda 0 pd pdb iref                      sbcs
 xbias  vdda 0 pd pdb iref vcm vbp vbpc vpr     bias
@@ -66,12 +74,6 @@ vzerolow  rlow   rvcm dc -1m
 xzerohigh rhigh vcm vpr 0 pseudo_res
 xzerolow  rlow  vcm vpr 0 pseudo_res
 
-* Junction leakage of a chain held at the input voltage on both ends. It
-* counts every diffusion of the chain, so it bounds the input-side part.
-ecopyinp  rinp   0 inp 0 1
-vjunction rinp   rjunc 0
-xjunction rjunc rjunc vpr 0 pseudo_res
-
 * Open switches with their input terminals at vcm and the output terminal
 * 0.3 V above and below it, where a plain NMOS switch would leak.
 evcmhigh  southigh 0 vcm 0 1
@@ -109,9 +111,10 @@ let switch_p_fa = 1e15 * i(vswp)
 let switch_n_fa = 1e15 * i(vswn)
 let chain_p_fa  = 1e15 * i(vchainp)
 let chain_n_fa  = 1e15 * i(vchainn)
-let junction_fa = 1e15 * i(vjunction)
-let ip_fa = -chain_p_fa
-let in_fa = -chain_n_fa
+let junction_p_fa = -1e15 * @n.xresp.xm1.nsg13_lv_nmos[ijd]
+let junction_n_fa = -1e15 * @n.xresn.xm1.nsg13_lv_nmos[ijd]
+let ip_fa = gate_p_fa + switch_p_fa + junction_p_fa
+let in_fa = gate_n_fa + switch_n_fa + junction_n_fa
 let i0_fa = 1e15 * v(phit) * (i(vzerolow) - i(vzerohigh)) / 2m
 let imbalance_fa = in_fa - ip_fa
 
@@ -166,10 +169,11 @@ echo "replica_gate_pa = $&replica_gate_pa"
 echo "out_vcm_mv = $&out_vcm_mv"
 echo "ip_gate_fa = $&gate_p_fa"
 echo "ip_switch_fa = $&switch_p_fa"
+echo "ip_junction_fa = $&junction_p_fa"
 echo "ip_fa = $&ip_fa"
 echo "in_gate_fa = $&gate_n_fa"
 echo "in_switch_fa = $&switch_n_fa"
-echo "junction_bound_fa = $&junction_fa"
+echo "in_junction_fa = $&junction_n_fa"
 echo "in_fa = $&in_fa"
 echo "imbalance_fa = $&imbalance_fa"
 echo "i0_fa = $&i0_fa"

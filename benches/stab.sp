@@ -10,15 +10,20 @@
 .include ../build/netlist/fb_caps.spice
 .include ../build/netlist/pseudo_res.spice
 .include ../build/netlist/fast_settle.spice
+.include ../build/netlist/level_shift.spice
 .include electrodes.inc
 
 .param vdd=1.2 vddd=1.2
 .param bench_cm=0.6 offset=0.3
 
 vdda  vdda 0 {vdd}
-vpd   pd   0 0
-vpdb  pdb  0 {vdd}
+vddd  vddd 0 {vddd}
+vpdin pdin 0 0
 vfs   fs   0 0
+
+* pd and pdb from the shifter, as in the channel; with ideal levels on the
+* clamps the operating point at typ fell back to a transient
+xshift_pd  vdda vddd 0 pdin pd pdb  level_shift
 
 * ------------------------------------------------------------------------------
 * The amplifier of amp.spice, opened at the OTA output by a probe
@@ -26,11 +31,19 @@ vfs   fs   0 0
 
 xsbcs  vdda 0 pd pdb iref                   sbcs
 xbias  vdda 0 pd pdb iref vcm vbp vbpc vpr  bias
-xota   vdda 0 pd pdb vbp vbpc inp inn ox    ota
-xcaps  elp eln inp inn out vcm              fb_caps
-xresn  inn out vpr 0                        pseudo_res
-xresp  inp vcm vpr 0                        pseudo_res
-xfast  vdda 0 fs pdb vcm inn out inp        fast_settle
+xota   vdda 0 pd pdb vbp vbpc inp_g inn_g ox  ota
+xcaps  elp eln inp inn out vcm                fb_caps
+xresn  inn_r out vpr 0                        pseudo_res
+xresp  inp_r vcm vpr 0                        pseudo_res
+xfast  vdda 0 fs pdb vcm inn_s out inp_s      fast_settle
+
+* input-node ammeters for the DC-point check
+vgatep  inp inp_g 0
+vgaten  inn inn_g 0
+vswp    inp inp_s 0
+vswn    inn inn_s 0
+vchainp inp inp_r 0
+vchainn inn inn_r 0
 
 * Loop probe (voltage and current injection at the OTA output)
 vprobe ox out dc 0 ac 0
@@ -49,55 +62,91 @@ xep   sp elp electrode
 xen   sn eln electrode
 cload out 0 2p
 
-* The input nodes sit on teraohms, where Newton's method alone often fails;
+* The input nodes sit on teraohms, where Newton's method alone often fails.
 * It converges from the typical operating point of the whole channel.
 .include stab_typ.nodeset
 
-* Femtoampere input currents need a tight absolute tolerance, and the 202
-* capacitor units need far more Newton steps than the default 100.
+* Femtoampere input currents need a tight absolute tolerance.
 .options itl1=20000 abstol=1e-16
 
 .control
 set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Both states must be true DC points with the output at vcm
+* ------------------------------------------------------------------------------
+
+* The three branches of each floating input add up to zero only at a true
+* DC point; a transient fallback leaves the input capacitors charging. The
+* branch currents come out of the solver in steps of about 2 fA.
 op
 let vdd_level = v(vdda)
 set vdd_value = "$&vdd_level"
+let residual_fa = 1e15 * max(abs(i(vgatep) + i(vswp) + i(vchainp)), abs(i(vgaten) + i(vswn) + i(vchainn)))
+let amp_ok = (residual_fa lt 10) * (abs(v(out) - v(vcm)) lt 0.1) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
+set amp_ok = "$&amp_ok"
+echo "amplifying state: residual $&residual_fa fA, out - vcm $&v(out) $&v(vcm), valid $amp_ok"
+
+alter vfs dc = $vdd_value
+op
+let residual_fa = 1e15 * max(abs(i(vgatep) + i(vswp) + i(vchainp)), abs(i(vgaten) + i(vswn) + i(vchainn)))
+let settle_ok = (residual_fa lt 10) * (abs(v(out) - v(vcm)) lt 0.02)
+set settle_ok = "$&settle_ok"
+echo "settle state: residual $&residual_fa fA, out - vcm $&v(out) $&v(vcm), valid $settle_ok"
+alter vfs dc = 0
+
+if $amp_ok = 0
+  echo "no figures"
+  quit
+end
+if $settle_ok = 0
+  echo "no figures"
+  quit
+end
 
 * ------------------------------------------------------------------------------
-* OTA loop by double injection (ac1 to ac4), then the vcm buffer (ac5 to ac8)
+* OTA loop by double injection in both states, then the vcm buffer
 * ------------------------------------------------------------------------------
 
 alter vprobe ac = 1
 ac dec 40 1 100meg
+set amp_v = "$curplot"
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 1 100meg
+set amp_i = "$curplot"
 alter vfs dc = $vdd_value
 alter iprobe ac = 0
 alter vprobe ac = 1
 ac dec 40 1 100meg
+set settle_v = "$curplot"
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 1 100meg
+set settle_i = "$curplot"
 alter iprobe ac = 0
 
 alter ivref ac = 1
 alter vfs dc = 0
 ac dec 40 1 100meg
+set vcm_open_0p = "$curplot"
 alter cconv 5p
 ac dec 40 1 100meg
+set vcm_open_5p = "$curplot"
 alter vfs dc = $vdd_value
 alter cconv 1f
 ac dec 40 1 100meg
+set vcm_closed_0p = "$curplot"
 alter cconv 5p
 ac dec 40 1 100meg
+set vcm_closed_5p = "$curplot"
 
 * ------------------------------------------------------------------------------
 * Phase margins
 * ------------------------------------------------------------------------------
 
-setplot ac2
-let loop = -1/(1 - 1/(2*(ac1.i(vprobe)*v(ox) - ac1.v(ox)*i(vprobe)) + ac1.v(ox) + i(vprobe)))
+setplot $amp_i
+let loop = -1/(1 - 1/(2*({$amp_v}.i(vprobe)*v(ox) - {$amp_v}.v(ox)*i(vprobe)) + {$amp_v}.v(ox) + i(vprobe)))
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac ugf_amp_hz when loop_db=0 fall=1
@@ -106,8 +155,8 @@ meas ac ph_amp find loop_ph when loop_db=0 fall=1
 let pm_ota_amp_deg = 180 + ph_amp
 set pm_ota_amp = "$&pm_ota_amp_deg"
 
-setplot ac4
-let loop = -1/(1 - 1/(2*(ac3.i(vprobe)*v(ox) - ac3.v(ox)*i(vprobe)) + ac3.v(ox) + i(vprobe)))
+setplot $settle_i
+let loop = -1/(1 - 1/(2*({$settle_v}.i(vprobe)*v(ox) - {$settle_v}.v(ox)*i(vprobe)) + {$settle_v}.v(ox) + i(vprobe)))
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac ugf_settle_hz when loop_db=0 fall=1
@@ -116,7 +165,7 @@ meas ac ph_settle find loop_ph when loop_db=0 fall=1
 let pm_ota_settle_deg = 180 + ph_settle
 set pm_ota_settle = "$&pm_ota_settle_deg"
 
-setplot ac5
+setplot $vcm_open_0p
 let loop = (v(vcm)/v(xbias.vref)) / (1 - v(vcm)/v(xbias.vref))
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
@@ -125,7 +174,7 @@ meas ac ph_vcm_open_0p find loop_ph when loop_db=0 fall=1
 let pm_vcm_open_0p_deg = 180 + ph_vcm_open_0p
 set pm_vcm_open_0p = "$&pm_vcm_open_0p_deg"
 
-setplot ac6
+setplot $vcm_open_5p
 let loop = (v(vcm)/v(xbias.vref)) / (1 - v(vcm)/v(xbias.vref))
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
@@ -134,7 +183,7 @@ meas ac ph_vcm_open_5p find loop_ph when loop_db=0 fall=1
 let pm_vcm_open_5p_deg = 180 + ph_vcm_open_5p
 set pm_vcm_open_5p = "$&pm_vcm_open_5p_deg"
 
-setplot ac7
+setplot $vcm_closed_0p
 let loop = (v(vcm)/v(xbias.vref)) / (1 - v(vcm)/v(xbias.vref))
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
@@ -143,7 +192,7 @@ meas ac ph_vcm_closed_0p find loop_ph when loop_db=0 fall=1
 let pm_vcm_closed_0p_deg = 180 + ph_vcm_closed_0p
 set pm_vcm_closed_0p = "$&pm_vcm_closed_0p_deg"
 
-setplot ac8
+setplot $vcm_closed_5p
 let loop = (v(vcm)/v(xbias.vref)) / (1 - v(vcm)/v(xbias.vref))
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)

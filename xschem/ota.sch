@@ -7,14 +7,17 @@ E {}
 T {==============================================================================
 ota.sch  Two-stage Miller OTA with a cascoded nMOS pair
 ==============================================================================} -500 -1400 0 0 0.3 0.3 {}
-T {The pair's drains are cascoded to one gate bias, nbc, set by a replica stack
-on the tail: MDP runs at the pair's current density and MDC slightly above the
-cascode's, so the drains sit 0 to 20 mV above the inputs at every corner. A
-drain further above the gate reverses the overlap tunnelling and at fast_hot
-the net gate current would then flow into the floating inputs.} -500 -1300 0 0 0.25 0.25 {}
+T {The pair's drains are cascoded on one gate bias, nbc, from a replica stack
+on the tail. MDP runs at the pair's current density and MDC at 1.5 times the
+cascodes' density, so the drains sit 0 to 16 mV above the inputs at typ and
+slow_cold and about 25 mV above them at fast_hot. A drain further above its
+gate reverses the overlap tunnelling, and at fast_hot the gate current would
+then flow into the floating inputs. At fast_hot the pair runs at only 35 to
+40 mV of VGS, so it is left at about 2 phi_t of VDS, short of full saturation,
+to keep its gate current leaving both inputs.} -500 -1300 0 0 0.25 0.25 {}
 T {Ports} -500 -1100 0 0 0.3 0.3 {}
 T {Bias branches, three copies of the 100 nA unit} 0 -1160 0 0 0.3 0.3 {}
-T {First stage, second stage and compensation} 1300 -1160 0 0 0.3 0.3 {}
+T {First stage, second stage and compensation} 1300 -1220 0 0 0.3 0.3 {}
 T {Power-down clamps} 1300 -420 0 0 0.3 0.3 {}
 T {Estimated wire loads} 2100 -220 0 0 0.3 0.3 {}
 C {iopin.sym} -500 -1040 0 0 {name=p1 lab=vdda}
@@ -74,17 +77,17 @@ C {lab_pin.sym} 380 -850 0 0 {name=l_MPC2_g lab=vbpc}
 C {lab_pin.sym} 420 -880 0 1 {name=l_MPC2_s lab=pcb2}
 C {lab_pin.sym} 420 -850 0 1 {name=l_MPC2_b lab=vdda}
 T {as MPC1} 500 -875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MDC l=4u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=4.08p ad=2.28p ps=25.36u pd=12.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MDC l=10u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+as=7.2p ad=7.2p ps=41.44u pd=41.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -730 0 1 {name=l_MDC_d lab=nbc}
 C {lab_pin.sym} 380 -700 0 0 {name=l_MDC_g lab=nbc}
 C {lab_pin.sym} 420 -670 0 1 {name=l_MDC_s lab=nmid}
 C {lab_pin.sym} 420 -700 0 1 {name=l_MDC_b lab=vss}
-T {0.3x the cascode's W/L at 0.4x its current;
-sets the drains about 10 mV above the inputs} 500 -725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -550 0 0 {name=MDP l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-as=18.2p ad=15.2p ps=103.6u pd=83.04u
+T {W/L 3 at 0.1 uA against the cascodes' 10
+at 0.25 uA; sets the drain offset above} 500 -725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -550 0 0 {name=MDP l=2.8u w=56u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+as=11.84p ad=11.84p ps=66.96u pd=66.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -580 0 1 {name=l_MDP_d lab=nmid}
 C {lab_pin.sym} 380 -550 0 0 {name=l_MDP_g lab=nmid}
@@ -126,35 +129,36 @@ C {lab_pin.sym} 820 -520 0 1 {name=l_MT_s lab=vss}
 C {lab_pin.sym} 820 -550 0 1 {name=l_MT_b lab=vss}
 T {six units, 0.6 uA: 0.5 uA for the pair
 and 0.1 uA from the replica stack} 900 -575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -600 0 0 {name=M1 l=2u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
-as=41p ad=38p ps=228.2u pd=207.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -600 0 0 {name=M1 l=2.8u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X
+as=29.6p ad=26.6p ps=165.92u pd=145.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1320 -630 0 1 {name=l_M1_d lab=d1}
 C {lab_pin.sym} 1280 -600 0 0 {name=l_M1_g lab=inn}
 C {lab_pin.sym} 1320 -570 0 1 {name=l_M1_s lab=tail}
 C {lab_pin.sym} 1320 -600 0 1 {name=l_M1_b lab=vss}
-T {400 um2 against flicker; L 2 um gives
-enough VGS at fast_hot for the drains
-to sit above the tail; gm1 8.4 uS} 1400 -625 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -600 0 0 {name=M2 l=2u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
-as=41p ad=38p ps=228.2u pd=207.6u
+T {392 um2 against flicker. At L 1 um the
+VGS at fast_hot is 10 to 16 mV, too little
+for any drain headroom; L 2.8 um gives 35 to 40 mV} 1400 -625 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -600 0 0 {name=M2 l=2.8u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X
+as=29.6p ad=26.6p ps=165.92u pd=145.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1720 -630 0 1 {name=l_M2_d lab=d2}
 C {lab_pin.sym} 1680 -600 0 0 {name=l_M2_g lab=inp}
 C {lab_pin.sym} 1720 -570 0 1 {name=l_M2_s lab=tail}
 C {lab_pin.sym} 1720 -600 0 1 {name=l_M2_b lab=vss}
 T {matches M1} 1800 -625 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -800 0 0 {name=M1C l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=10.6p ad=7.6p ps=62.12u pd=41.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -800 0 0 {name=M1C l=10u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+as=22p ad=19p ps=124.4u pd=103.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1320 -830 0 1 {name=l_M1C_d lab=mir}
 C {lab_pin.sym} 1280 -800 0 0 {name=l_M1C_g lab=nbc}
 C {lab_pin.sym} 1320 -770 0 1 {name=l_M1C_s lab=d1}
 C {lab_pin.sym} 1320 -800 0 1 {name=l_M1C_b lab=vss}
-T {weak inversion for headroom; L 4 um
-holds d1 and d2 within 0.2 mV} 1400 -825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -800 0 0 {name=M2C l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=10.6p ad=7.6p ps=62.12u pd=41.52u
+T {weak inversion for headroom; L 10 um
+for output resistance while the pair runs
+near triode at fast_hot} 1400 -825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -800 0 0 {name=M2C l=10u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+as=22p ad=19p ps=124.4u pd=103.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1720 -830 0 1 {name=l_M2C_d lab=x}
 C {lab_pin.sym} 1680 -800 0 0 {name=l_M2C_g lab=nbc}
@@ -227,7 +231,7 @@ C {lab_pin.sym} 2500 -970 0 1 {name=l_rz_m lab=cz}
 T {69 kOhm, above 1/gm2, so the Miller zero
 sits in the left half-plane near 130 kHz} 2600 -1025 0 0 0.2 0.2 {}
 T {Cc 32 pF in four 8 pF cap_cmim, unity gain
-30 to 41 kHz; bottom plates on out} 2600 -865 0 0 0.2 0.2 {}
+27 to 39 kHz; bottom plates on out} 2600 -865 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 -800 0 0 {name=CC1 model=cap_cmim w=72.9e-6 l=72.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -830 0 1 {name=l_cc1_p lab=cz}
 C {lab_pin.sym} 2500 -770 0 1 {name=l_cc1_m lab=out}
