@@ -9,13 +9,13 @@ fast_settle.sch  T switches across both pseudo-resistors
 ==============================================================================} -600 -400 0 0 0.4 0.4 {}
 T {Each switch is two series NMOS whose midpoint is held at vcm while open,
 so the device on the floating input sees almost no drain-source voltage at
-any output level, and both inputs see the same off current. The off current
-is the gate-drain overlap tunnelling of the input-side device (about 50 fA
-per um of width at typ), so that device is kept narrow and the output-side
-device carries most of the width. Two in series stay under 1/(6 pi f_u Cin)
-at slow_cold with vcm up to 0.55 V. fs is gated with pdb, so a missing vddd
-(pd asserted) leaves them open. Both sides are identical, so their charge
-injection at release is common mode.} -600 -260 0 0 0.4 0.4 {}
+any output level, and both inputs see the same off current. That current is
+the gate-drain overlap tunnelling of the input-side device, so that device
+is kept at W/L 1. The switches are 1 um long because the halo implant raises
+the threshold of short devices: at slow_cold with vcm at 0.55 V a 0.13 um
+switch conducts about ninety times less than a 1 um one of the same W/L. fs is
+gated with pdb, so a missing vddd (pd asserted) leaves them open. Both sides
+are identical, so their charge injection at release is common mode.} -600 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -560 0 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -560 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 80 0 0 {name=p3 lab=fs}
@@ -76,22 +76,22 @@ C {lab_pin.sym} 20 600 0 0 {name=l_mng3_b lab=vss}
 T {inverter to fson} 60 590 0 0 0.3 0.3 {}
 
 T {inverting side, inn to out} 600 -100 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MS1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -30 0 0 {name=l_ms1_d lab=inn}
 C {lab_pin.sym} 580 0 0 0 {name=l_ms1_g lab=fson}
 C {lab_pin.sym} 620 30 0 0 {name=l_ms1_s lab=tn}
 C {lab_pin.sym} 620 0 0 0 {name=l_ms1_b lab=vss}
-T {narrow input side, its gate-drain overlap is the off current} 660 -10 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {input side, 15 kOhm at slow_cold and vcm 0.55 V} 660 -10 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MS2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 90 0 0 {name=l_ms2_d lab=tn}
 C {lab_pin.sym} 580 120 0 0 {name=l_ms2_g lab=fson}
 C {lab_pin.sym} 620 150 0 0 {name=l_ms2_s lab=out}
 C {lab_pin.sym} 620 120 0 0 {name=l_ms2_b lab=vss}
-T {output side, most of the on conductance} 660 110 0 0 0.3 0.3 {}
+T {output side, 4 kOhm there} 660 110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MS3 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -102,16 +102,16 @@ C {lab_pin.sym} 620 240 0 0 {name=l_ms3_b lab=vss}
 T {midpoint hold to vcm while open} 660 230 0 0 0.3 0.3 {}
 
 T {non-inverting side, inp to vcm} 600 400 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MS4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MS4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 470 0 0 {name=l_ms4_d lab=inp}
 C {lab_pin.sym} 580 500 0 0 {name=l_ms4_g lab=fson}
 C {lab_pin.sym} 620 530 0 0 {name=l_ms4_s lab=tp}
 C {lab_pin.sym} 620 500 0 0 {name=l_ms4_b lab=vss}
 T {matched to MS1} 660 490 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 620 0 0 {name=MS5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 620 0 0 {name=MS5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 590 0 0 {name=l_ms5_d lab=tp}
 C {lab_pin.sym} 580 620 0 0 {name=l_ms5_g lab=fson}
