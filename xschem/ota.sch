@@ -8,7 +8,7 @@ T {=============================================================================
 ota.sch  Two-stage Miller OTA with a cascoded nMOS pair
 ==============================================================================} -500 -1400 0 0 0.3 0.3 {}
 T {The pair's drains are cascoded on one gate bias, nbc, from a replica stack
-on the tail. MDP runs at the pair's current density and MDC at 1.5 times the
+on the tail. MDP runs at the pair's current density and MDC at 1.3 times the
 cascodes' density, so the drains sit 0 to 16 mV above the inputs at typ and
 slow_cold and about 25 mV above them at fast_hot. A drain further above its
 gate reverses the overlap tunnelling, and at fast_hot the gate current would
@@ -206,8 +206,8 @@ C {lab_pin.sym} 2120 -970 0 1 {name=l_M6_d lab=out}
 C {lab_pin.sym} 2080 -1000 0 0 {name=l_M6_g lab=x}
 C {lab_pin.sym} 2120 -1030 0 1 {name=l_M6_s lab=vdda}
 C {lab_pin.sym} 2120 -1000 0 1 {name=l_M6_b lab=vdda}
-T {VSG within 10 mV of M3's at 1 uA, so
-x sits at mir; gm2 27 uS} 2200 -1025 0 0 0.2 0.2 {}
+T {VSG within 5 mV of the load's at 1 uA,
+so x sits at mir; gm2 27 uS} 2200 -1025 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -800 0 0 {name=M7A l=10u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 as=11p ad=9.5p ps=64.4u pd=53.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 2500 -970 0 1 {name=l_rz_m lab=cz}
 T {69 kOhm, above 1/gm2, so the Miller zero
 sits in the left half-plane near 130 kHz} 2600 -1025 0 0 0.2 0.2 {}
 T {Cc 32 pF in four 8 pF cap_cmim, unity gain
-27 to 39 kHz; bottom plates on out} 2600 -865 0 0 0.2 0.2 {}
+33 to 39 kHz; bottom plates on out} 2600 -865 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 -800 0 0 {name=CC1 model=cap_cmim w=72.9e-6 l=72.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -830 0 1 {name=l_cc1_p lab=cz}
 C {lab_pin.sym} 2500 -770 0 1 {name=l_cc1_m lab=out}
