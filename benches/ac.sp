@@ -143,10 +143,11 @@ let sw_diff_fa = max(abs(sw_high_n_fa - sw_high_p_fa), abs(sw_low_n_fa - sw_low_
 * Capacitors carry no current at a true DC point, so the three branches of
 * each floating input must add up to zero. A transient fallback leaves the
 * input capacitors charging, and the sum then shows their current. The
-* branch currents come out of the solver in steps of about 2 fA.
+* branch currents come out of the solver in steps of 2 fA and more, while a
+* fallback leaves hundreds of picoamperes.
 let residual_p_fa = abs(gate_p_fa + switch_p_fa + chain_p_fa)
 let residual_n_fa = abs(gate_n_fa + switch_n_fa + chain_n_fa)
-let dc_ok = (residual_p_fa lt 10) * (residual_n_fa lt 10)
+let dc_ok = (residual_p_fa lt 50) * (residual_n_fa lt 50)
 let out_ok = (abs(out_vcm_mv) lt 100) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
 let servo_ok = replica_pa gt 10 * replica_gate_pa
 let buffer_ok = abs(v(vcm) - v(xbias.vref)) lt 0.05

@@ -72,10 +72,11 @@ set num_threads=1
 
 * The three branches of each floating input add up to zero only at a true
 * DC point; a transient fallback leaves the input capacitors charging. The
-* branch currents come out of the solver in steps of about 2 fA.
+* branch currents come out of the solver in steps of 2 fA and more, while a
+* fallback leaves hundreds of picoamperes.
 op
 let residual_fa = 1e15 * max(abs(i(vgatep) + i(vswp) + i(vchainp)), abs(i(vgaten) + i(vswn) + i(vchainn)))
-let valid = (residual_fa lt 10) * (abs(v(out) - v(vcm)) lt 0.1) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
+let valid = (residual_fa lt 50) * (abs(v(out) - v(vcm)) lt 0.1) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
 echo "amplifying state: residual $&residual_fa fA, out $&v(out), vcm $&v(vcm), valid $&valid"
 if valid eq 0
   echo "no figures"

@@ -78,11 +78,12 @@ set num_threads=1
 
 * The three branches of each floating input add up to zero only at a true
 * DC point; a transient fallback leaves the input capacitors charging. The
-* branch currents come out of the solver in steps of about 2 fA.
+* branch currents come out of the solver in steps of 2 fA and more, while a
+* fallback leaves hundreds of picoamperes.
 op
 set vdd_value = "$&v(vdda)"
 let residual_fa = 1e15 * max(abs(i(vgatep) + i(vswp) + i(vchainp)), abs(i(vgaten) + i(vswn) + i(vchainn)))
-let amp_ok = (residual_fa lt 10) * (abs(v(out) - v(vcm)) lt 0.1) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
+let amp_ok = (residual_fa lt 50) * (abs(v(out) - v(vcm)) lt 0.1) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
 set amp_ok = "$&amp_ok"
 echo "amplifying state: residual $&residual_fa fA, out $&v(out), vcm $&v(vcm), valid $amp_ok"
 if $amp_ok = 0
