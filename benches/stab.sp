@@ -114,10 +114,7 @@ alter ivref ac = 0
 * Fast-settle state
 * ------------------------------------------------------------------------------
 
-* With fs closed the operating point fails at abstol 1e-16 and falls back to
-* a transient, so this state runs at 10 fA. Its inputs are driven through
-* the switches, and the check allows 100 fA.
-option abstol=1e-14
+* The inputs are driven through the switches here, so the check allows 100 fA.
 alter vfs dc = $vdd_value
 op
 let residual_fa = 1e15 * max(abs(i(vgatep) + i(vswp) + i(vchainp)), abs(i(vgaten) + i(vswn) + i(vchainn)))
