@@ -91,10 +91,20 @@ as=11.84p ad=11.84p ps=66.96u pd=66.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -580 0 1 {name=l_MDP_d lab=nmid}
 C {lab_pin.sym} 380 -550 0 0 {name=l_MDP_g lab=nmid}
-C {lab_pin.sym} 420 -520 0 1 {name=l_MDP_s lab=tail}
+C {lab_pin.sym} 420 -520 0 1 {name=l_MDP_s lab=nrep}
 C {lab_pin.sym} 420 -550 0 1 {name=l_MDP_b lab=vss}
 T {pair replica at the pair's density, so nmid
 sits near the inputs at every corner} 500 -575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MDS l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 -430 0 1 {name=l_MDS_d lab=nrep}
+C {lab_pin.sym} 380 -400 0 0 {name=l_MDS_g lab=pdb}
+C {lab_pin.sym} 420 -370 0 1 {name=l_MDS_s lab=tail}
+C {lab_pin.sym} 420 -400 0 1 {name=l_MDS_b lab=vss}
+T {opens the replica in power-down. With nbc
+clamped, MDP and MDC conduct backwards at zero
+VGS and the pair leaked 54 nA at fast_hot} 500 -425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -1000 0 0 {name=MPB3 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
