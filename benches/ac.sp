@@ -25,8 +25,8 @@ vddd  vddd 0 {vddd}
 vpdin pdin 0 0
 vfs   fs   0 0
 
-* pd and pdb from the shifter, as in the channel; with ideal levels on the
-* clamps the operating point at typ fell back to a transient
+* pd and pdb come from the shifter, as in the channel. With ideal levels on
+* the clamps the operating point at typ fell back to a transient.
 xshift_pd  vdda vddd 0 pdin pd pdb  level_shift
 
 * ------------------------------------------------------------------------------
@@ -153,7 +153,6 @@ let servo_ok = replica_pa gt 10 * replica_gate_pa
 let buffer_ok = abs(v(vcm) - v(xbias.vref)) lt 0.05
 let tail_ok = (tail_vds_v gt satmin_v) * (pair_vds_v gt 0)
 let valid = dc_ok * out_ok * servo_ok * buffer_ok * tail_ok
-
 
 echo "state: dc $&dc_ok, output $&out_ok, servo $&servo_ok, vcm buffer $&buffer_ok, tail $&tail_ok"
 echo "residuals (fA): $&residual_p_fa $&residual_n_fa"

@@ -21,8 +21,8 @@ vddd  vddd 0 {vddd}
 vpdin pdin 0 0
 vfs   fs   0 0
 
-* pd and pdb from the shifter, as in the channel; with ideal levels on the
-* clamps the operating point at typ fell back to a transient
+* pd and pdb come from the shifter, as in the channel. With ideal levels on
+* the clamps the operating point at typ fell back to a transient.
 xshift_pd  vdda vddd 0 pdin pd pdb  level_shift
 
 * ------------------------------------------------------------------------------
