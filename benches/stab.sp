@@ -29,8 +29,8 @@ xshift_pd  vdda vddd 0 pdin pd pdb  level_shift
 * The amplifier of amp.spice, opened at the OTA output by a probe
 * ------------------------------------------------------------------------------
 
-xsbcs  vdda 0 pd pdb iref                   sbcs
-xbias  vdda 0 pd pdb iref vcm vbp vbpc vpr  bias
+xsbcs  vdda 0 pd pdb iref                     sbcs
+xbias  vdda 0 pd pdb iref vcm vbp vbpc vpr    bias
 xota   vdda 0 pd pdb vbp vbpc inp_g inn_g ox  ota
 xcaps  elp eln inp inn out vcm                fb_caps
 xresn  inn_r out vpr 0                        pseudo_res
