@@ -9,8 +9,8 @@ ota.sch  Two-stage Miller OTA with a cascoded nMOS pair
 ==============================================================================} -500 -1400 0 0 0.3 0.3 {}
 T {The pair's drains are cascoded on one gate bias, nbc, from a replica stack
 on the tail. MDP runs at the pair's current density and MDC at 1.3 times the
-cascodes' density, so the drains sit 0 to 16 mV above the inputs at typ and
-slow_cold and about 25 mV above them at fast_hot. A drain further above its
+cascodes' density, so the drains sit 10 to 20 mV above the inputs at typ
+and slow_cold and 23 to 30 mV above them at fast_hot. A drain further above its
 gate reverses the overlap tunnelling, and at fast_hot the gate current would
 then flow into the floating inputs. At fast_hot the pair runs at only 35 to
 40 mV of VGS, so it is left at about 2 phi_t of VDS, short of full saturation,
