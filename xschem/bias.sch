@@ -203,18 +203,24 @@ switches open and only Cf and the converter on vcm} 1640 -210 0 0 0.2 0.2 {}
 
 T {==============================================================================
 vpr servo
-==============================================================================} 2400 -1500 0 0 0.3 0.3 {}
+==============================================================================} 2400 -1640 0 0 0.3 0.3 {}
 T {A replica of one pseudo-resistor cell, with 200 fingers of its PMOS in place of
 the pair, sits on vref and is held at 125 pA (a 1:80 copy of iref) by the
 integrator MNC and CC. Each pseudo-resistor device then carries 0.63 pA in
-saturation, and a chain of four cells has I0 near 80 fA.} 2400 -1420 0 0 0.25 0.25 {}
+saturation, and a chain of four cells has I0 near 80 fA.} 2400 -1560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -1200 0 0 {name=MDV1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -1230 0 0 {name=l_mdv1_d lab=np}
+C {lab_pin.sym} 2420 -1230 0 0 {name=l_mdv1_d lab=ndc}
 C {lab_pin.sym} 2380 -1200 0 0 {name=l_mdv1_g lab=n0}
 C {lab_pin.sym} 2420 -1170 0 0 {name=l_mdv1_s lab=ndv1}
 C {lab_pin.sym} 2420 -1200 0 0 {name=l_mdv1_b lab=vss}
 T {eight units in series, 1.25 nA: the same unit as MN0 keeps
 the ratio exact in any inversion region} 2460 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -1340 0 0 {name=MDVC l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -1370 0 0 {name=l_mdvc_d lab=np}
+C {lab_pin.sym} 2380 -1340 0 0 {name=l_mdvc_g lab=iref}
+C {lab_pin.sym} 2420 -1310 0 0 {name=l_mdvc_s lab=ndc}
+C {lab_pin.sym} 2420 -1340 0 0 {name=l_mdvc_b lab=vss}
+T {cascode near MN0C's density, so the stack's drain sits at n0 like MN0's} 2460 -1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -1100 0 0 {name=MDV2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -1130 0 0 {name=l_mdv2_d lab=ndv1}
 C {lab_pin.sym} 2380 -1100 0 0 {name=l_mdv2_g lab=n0}
@@ -256,10 +262,17 @@ C {lab_pin.sym} 2380 -360 0 0 {name=l_mpd_g lab=np}
 C {lab_pin.sym} 2420 -330 0 0 {name=l_mpd_d lab=np}
 C {lab_pin.sym} 2420 -360 0 0 {name=l_mpd_b lab=vdda}
 T {ten parallel units of MPS, deep weak inversion} 2460 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -220 0 0 {name=MNQC l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -250 0 0 {name=l_mnqc_d lab=nqc}
+C {lab_pin.sym} 1980 -220 0 0 {name=l_mnqc_g lab=nqc}
+C {lab_pin.sym} 2020 -190 0 0 {name=l_mnqc_s lab=nq}
+C {lab_pin.sym} 2020 -220 0 0 {name=l_mnqc_b lab=vss}
+T {cascode diode: with MNOC it holds MNO's drain at nq, since at
+fast_hot the stack runs near zero VGS and a drain 0.2 V higher tripled its copy} 1700 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -220 0 0 {name=MPS l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -250 0 0 {name=l_mps_s lab=vdda}
 C {lab_pin.sym} 2380 -220 0 0 {name=l_mps_g lab=np}
-C {lab_pin.sym} 2420 -190 0 0 {name=l_mps_d lab=nq}
+C {lab_pin.sym} 2420 -190 0 0 {name=l_mps_d lab=nqc}
 C {lab_pin.sym} 2420 -220 0 0 {name=l_mps_b lab=vdda}
 T {one unit, 125 pA} 2460 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -80 0 0 {name=MNQ1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -284,17 +297,23 @@ C {lab_pin.sym} 2380 220 0 0 {name=l_mnq4_g lab=nq}
 C {lab_pin.sym} 2420 250 0 0 {name=l_mnq4_s lab=vss}
 C {lab_pin.sym} 2420 220 0 0 {name=l_mnq4_b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2400 340 0 0 {name=CK model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 310 0 0 {name=l_ck_t lab=nq}
+C {lab_pin.sym} 2400 310 0 0 {name=l_ck_t lab=nqc}
 C {lab_pin.sym} 2400 370 0 0 {name=l_ck_b lab=pdb}
-T {10 fF kick: the rising pdb lifts nq near its final level, which
-125 pA alone would reach only after 150 us at slow_cold} 2440 330 0 0 0.2 0.2 {}
+T {10 fF kick: the rising pdb lifts nqc, and through MNQC nq, near its
+final level, which 125 pA alone would reach only after 150 us at slow_cold} 2440 330 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -1200 0 0 {name=MNO1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 -1230 0 0 {name=l_mno1_d lab=nd}
+C {lab_pin.sym} 2920 -1230 0 0 {name=l_mno1_d lab=noc}
 C {lab_pin.sym} 2880 -1200 0 0 {name=l_mno1_g lab=nq}
 C {lab_pin.sym} 2920 -1170 0 0 {name=l_mno1_s lab=no1}
 C {lab_pin.sym} 2920 -1200 0 0 {name=l_mno1_b lab=vss}
 T {copy of the MNQ stack, sinks 125 pA from nd} 2960 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -1340 0 0 {name=MNOC l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 -1370 0 0 {name=l_mnoc_d lab=nd}
+C {lab_pin.sym} 2880 -1340 0 0 {name=l_mnoc_g lab=nqc}
+C {lab_pin.sym} 2920 -1310 0 0 {name=l_mnoc_s lab=noc}
+C {lab_pin.sym} 2920 -1340 0 0 {name=l_mnoc_b lab=vss}
+T {cascode, as MNQC} 2960 -1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -1100 0 0 {name=MNO2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -1130 0 0 {name=l_mno2_d lab=no1}
 C {lab_pin.sym} 2880 -1100 0 0 {name=l_mno2_g lab=nq}
@@ -323,13 +342,13 @@ C {lab_pin.sym} 2880 -640 0 0 {name=l_mfr_g lab=vref}
 C {lab_pin.sym} 2920 -610 0 0 {name=l_mfr_d lab=vss}
 C {lab_pin.sym} 2920 -640 0 0 {name=l_mfr_b lab=hr}
 T {MF, its gate on the replica's source} 2960 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -520 0 0 {name=MD1R l=2u w=1.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -520 0 0 {name=MD1R l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -550 0 0 {name=l_md1r_s lab=hr}
 C {lab_pin.sym} 2880 -520 0 0 {name=l_md1r_g lab=kr}
 C {lab_pin.sym} 2920 -490 0 0 {name=l_md1r_d lab=kr}
 C {lab_pin.sym} 2920 -520 0 0 {name=l_md1r_b lab=hr}
 T {MD1} 2960 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -400 0 0 {name=MD2R l=2u w=1.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -400 0 0 {name=MD2R l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -430 0 0 {name=l_md2r_s lab=kr}
 C {lab_pin.sym} 2880 -400 0 0 {name=l_md2r_g lab=gr}
 C {lab_pin.sym} 2920 -370 0 0 {name=l_md2r_d lab=gr}
@@ -387,7 +406,7 @@ C {lab_pin.sym} 3380 -920 0 0 {name=l_mbd_g lab=gb}
 C {lab_pin.sym} 3420 -890 0 0 {name=l_mbd_d lab=gb}
 C {lab_pin.sym} 3420 -920 0 0 {name=l_mbd_b lab=hb}
 T {and down one at the same 10 nA: gb copies gr and drives the
-200 replica gates, whose 0.1 pF on gr alone put a 6 kHz pole in the loop} 3460 -930 0 0 0.2 0.2 {}
+200 replica gates, whose load on gr alone put a 6 kHz pole in the loop} 3460 -930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -780 0 0 {name=MBK l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -810 0 0 {name=l_mbk_d lab=gb}
 C {lab_pin.sym} 3380 -780 0 0 {name=l_mbk_g lab=n0}
@@ -406,7 +425,7 @@ C {lab_pin.sym} 3380 -500 0 0 {name=l_mnc_g lab=nd}
 C {lab_pin.sym} 3420 -470 0 0 {name=l_mnc_s lab=vss}
 C {lab_pin.sym} 3420 -500 0 0 {name=l_mnc_b lab=vss}
 T {error amplifier; narrow and long so nd sits 0.2 to 0.33 V up and
-the replica and MNO stay saturated; gate current on nd under 1 pA} 3460 -510 0 0 0.2 0.2 {}
+the replica and MNOC stay saturated; gate current on nd under 1 pA} 3460 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -360 0 0 {name=MPL1 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -390 0 0 {name=l_mpl1_s lab=vdda}
 C {lab_pin.sym} 3380 -360 0 0 {name=l_mpl1_g lab=vbp}
@@ -423,13 +442,6 @@ C {lab_pin.sym} 3400 -130 0 0 {name=l_cc_t lab=vpr}
 C {lab_pin.sym} 3400 -70 0 0 {name=l_cc_b lab=nd}
 T {30 fF Miller capacitor: loop crossover near 40 kHz, below the
 poles of gb and vpr; slews vpr at 4 mV/us} 3440 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 40 0 0 {name=MAW l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 10 0 0 {name=l_maw_s lab=nd}
-C {lab_pin.sym} 3380 40 0 0 {name=l_maw_g lab=vpr}
-C {lab_pin.sym} 3420 70 0 0 {name=l_maw_d lab=vss}
-C {lab_pin.sym} 3420 40 0 0 {name=l_maw_b lab=nd}
-T {off in regulation (vpr sits 40 mV under nd); pulls nd down when
-vpr has hit vss, which 125 pA alone would take 100 us to undo} 3460 30 0 0 0.2 0.2 {}
 
 T {==============================================================================
 Power-down clamps

@@ -50,14 +50,14 @@ C {lab_pin.sym} -20 60 0 0 {name=l_mf1_g lab=m1}
 C {lab_pin.sym} 20 90 0 0 {name=l_mf1_d lab=vss}
 C {lab_pin.sym} 20 60 0 0 {name=l_mf1_b lab=h1}
 T {follower on m; 0.3 um2 of gate keeps its tunnelling into m near 10 fA} 60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MD11 l=2u w=1.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MD11 l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l_md11_s lab=h1}
 C {lab_pin.sym} -20 180 0 0 {name=l_md11_g lab=j1}
 C {lab_pin.sym} 20 210 0 0 {name=l_md11_d lab=j1}
 C {lab_pin.sym} 20 180 0 0 {name=l_md11_b lab=h1}
-T {twelve fingers of MF: the two diodes less MF give a VSG for MA and MB
+T {48 fingers of MF: the two diodes less MF give a VSG for MA and MB
 that follows the PMOS threshold, so I0 moves little over the corners} 60 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MD21 l=2u w=1.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MD21 l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l_md21_s lab=j1}
 C {lab_pin.sym} -20 300 0 0 {name=l_md21_g lab=g1}
 C {lab_pin.sym} 20 330 0 0 {name=l_md21_d lab=g1}
@@ -121,12 +121,12 @@ C {lab_pin.sym} 720 30 0 0 {name=l_mf2_s lab=h2}
 C {lab_pin.sym} 680 60 0 0 {name=l_mf2_g lab=m2}
 C {lab_pin.sym} 720 90 0 0 {name=l_mf2_d lab=vss}
 C {lab_pin.sym} 720 60 0 0 {name=l_mf2_b lab=h2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 180 0 0 {name=MD12 l=2u w=1.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 180 0 0 {name=MD12 l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 150 0 0 {name=l_md12_s lab=h2}
 C {lab_pin.sym} 680 180 0 0 {name=l_md12_g lab=j2}
 C {lab_pin.sym} 720 210 0 0 {name=l_md12_d lab=j2}
 C {lab_pin.sym} 720 180 0 0 {name=l_md12_b lab=h2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=MD22 l=2u w=1.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=MD22 l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l_md22_s lab=j2}
 C {lab_pin.sym} 680 300 0 0 {name=l_md22_g lab=g2}
 C {lab_pin.sym} 720 330 0 0 {name=l_md22_d lab=g2}
@@ -186,12 +186,12 @@ C {lab_pin.sym} 1420 30 0 0 {name=l_mf3_s lab=h3}
 C {lab_pin.sym} 1380 60 0 0 {name=l_mf3_g lab=m3}
 C {lab_pin.sym} 1420 90 0 0 {name=l_mf3_d lab=vss}
 C {lab_pin.sym} 1420 60 0 0 {name=l_mf3_b lab=h3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 180 0 0 {name=MD13 l=2u w=1.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 180 0 0 {name=MD13 l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 150 0 0 {name=l_md13_s lab=h3}
 C {lab_pin.sym} 1380 180 0 0 {name=l_md13_g lab=j3}
 C {lab_pin.sym} 1420 210 0 0 {name=l_md13_d lab=j3}
 C {lab_pin.sym} 1420 180 0 0 {name=l_md13_b lab=h3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MD23 l=2u w=1.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MD23 l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 0 {name=l_md23_s lab=j3}
 C {lab_pin.sym} 1380 300 0 0 {name=l_md23_g lab=g3}
 C {lab_pin.sym} 1420 330 0 0 {name=l_md23_d lab=g3}
@@ -251,12 +251,12 @@ C {lab_pin.sym} 2120 30 0 0 {name=l_mf4_s lab=h4}
 C {lab_pin.sym} 2080 60 0 0 {name=l_mf4_g lab=m4}
 C {lab_pin.sym} 2120 90 0 0 {name=l_mf4_d lab=vss}
 C {lab_pin.sym} 2120 60 0 0 {name=l_mf4_b lab=h4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 180 0 0 {name=MD14 l=2u w=1.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 180 0 0 {name=MD14 l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 150 0 0 {name=l_md14_s lab=h4}
 C {lab_pin.sym} 2080 180 0 0 {name=l_md14_g lab=j4}
 C {lab_pin.sym} 2120 210 0 0 {name=l_md14_d lab=j4}
 C {lab_pin.sym} 2120 180 0 0 {name=l_md14_b lab=h4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MD24 l=2u w=1.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MD24 l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 0 {name=l_md24_s lab=j4}
 C {lab_pin.sym} 2080 300 0 0 {name=l_md24_g lab=g4}
 C {lab_pin.sym} 2120 330 0 0 {name=l_md24_d lab=g4}
