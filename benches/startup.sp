@@ -1,130 +1,196 @@
-SBCS start-up from four supply and power-down sequences
+Start-up of the reference and the bias nodes from four supply and power-down sequences
 * ==============================================================================
-* startup.sp  SBCS start-up from supply ramps and pd release
+* startup.sp  Reference and bias start-up with the whole channel attached
 * ==============================================================================
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=1.2 vddd=1.2
+.param bench_cm=0.6 offset=0.3
 
 .include ../build/netlist/sbcs.spice
 .include ../build/netlist/bias.spice
+.include ../build/netlist/ota.spice
+.include ../build/netlist/fb_caps.spice
+.include ../build/netlist/pseudo_res.spice
+.include ../build/netlist/fast_settle.spice
+.include ../build/netlist/level_shift.spice
+.include electrodes.inc
 
 * ------------------------------------------------------------------------------
-* Cases, each on its own copy with its own sources
+* Sequence of one case
 * ------------------------------------------------------------------------------
-* pd and pdb come through 1 kOhm with 20 ns edges. pdb follows the supply
-* wherever pd is low during a ramp. Each copy drives its own bias cell,
-* through a bench ammeter at the bias input.
+* Both supplies rise over tramp. pd sits at pd0 (in units of vddd) until tpd1,
+* then at pd1 until tpd2, then low. The channel is released at trel. fs, as the
+* sequencer drives it, is high from 61 to 305 us after trel, the latest edges
+* it can give; the first pulse (fs1, fa, fb) repeats that for the wake before
+* a pd pulse.
+.param tramp=1u pd0=0 pd1=0 tpd1=2u tpd2=3u trel=1u
+.param fs1=0 fa=10u fb=20u
 
-* 10 ms supply ramp, pd low
-vsupply_a vdda_a 0    pwl(0 0 10m {vdd})
-vpd_a     pd_a0  0    0
-vpdb_a    pdb_a0 0    pwl(0 0 10m {vdd})
-rpd_a     pd_a   pd_a0  1k
-rpdb_a    pdb_a  pdb_a0 1k
-xa vdda_a 0 pd_a pdb_a iref_a sbcs
-vload_a iref_a nload_a 0
-xbias_a vdda_a 0 pd_a pdb_a nload_a vcm_a vbp_a vbpc_a vpr_a bias
+vdda  vdda  0 pwl(0 0 {tramp} {vdd})
+vddd  vddd  0 pwl(0 0 {tramp} {vddd})
+vpdd  pdd   0 pwl(0 0 {tramp} {pd0*vddd} {tpd1} {pd0*vddd} {tpd1 + 20n} {pd1*vddd}
++                 {tpd2} {pd1*vddd} {tpd2 + 20n} 0)
+rpd   pdd   pd  1k
+cpd   pd    0   10f
+vfsd  fsd   0 pwl(0 0 {fa} 0 {fa + 20n} {fs1*vddd} {fb} {fs1*vddd} {fb + 20n} 0
++                 {trel + 61u} 0 {trel + 61.02u} {vddd} {trel + 305u} {vddd} {trel + 305.02u} 0)
+rfs   fsd   fs  1k
+cfs   fs    0   10f
 
-* 1 us supply ramp, pd low
-vsupply_b vdda_b 0    pwl(0 0 1u {vdd})
-vpd_b     pd_b0  0    0
-vpdb_b    pdb_b0 0    pwl(0 0 1u {vdd})
-rpd_b     pd_b   pd_b0  1k
-rpdb_b    pdb_b  pdb_b0 1k
-xb vdda_b 0 pd_b pdb_b iref_b sbcs
-vload_b iref_b nload_b 0
-xbias_b vdda_b 0 pd_b pdb_b nload_b vcm_b vbp_b vbpc_b vpr_b bias
+* ------------------------------------------------------------------------------
+* Channel, with an ammeter at the reference current
+* ------------------------------------------------------------------------------
+* The blocks are those of ecg_channel and amp, repeated here so that the
+* reference current can be read at the bias cell's input.
+xshpd vdda vddd 0 pd pd_a pdb_a               level_shift
+xshfs vdda vddd 0 fs fs_a fsb_a               level_shift
+xsbcs vdda 0 pd_a pdb_a irefs                 sbcs
+viref irefs iref 0
+xbias vdda 0 pd_a pdb_a iref vcm vbp vbpc vpr fs_a bias
+xota  vdda 0 pd_a pdb_a vbp vbpc inp inn out  ota
+xcaps elp eln inp inn out vcm                 fb_caps
+xresn inn out vpr 0 vdda vbp fs_a             pseudo_res
+xresp inp vcm vpr 0 vdda vbp fs_a             pseudo_res
+xfast vdda 0 fs_a pdb_a vcm inn out inp       fast_settle
+cload out 0 2p
 
-* 1 us supply ramp with pd high, released at 500 us
-vsupply_c vdda_c 0    pwl(0 0 1u {vdd})
-vpd_c     pd_c0  0    pwl(0 0 1u {vdd} 500u {vdd} 500.02u 0)
-vpdb_c    pdb_c0 0    pwl(0 0 500u 0 500.02u {vdd})
-rpd_c     pd_c   pd_c0  1k
-rpdb_c    pdb_c  pdb_c0 1k
-xc vdda_c 0 pd_c pdb_c iref_c sbcs
-vload_c iref_c nload_c 0
-xbias_c vdda_c 0 pd_c pdb_c nload_c vcm_c vbp_c vbpc_c vpr_c bias
-
-* 1 us pd pulse at 2 ms, after the cell has settled
-vsupply_d vdda_d 0    pwl(0 0 1u {vdd})
-vpd_d     pd_d0  0    pwl(0 0 2m 0 2.00002m {vdd} 2.001m {vdd} 2.00102m 0)
-vpdb_d    pdb_d0 0    pwl(0 0 1u {vdd} 2m {vdd} 2.00002m 0 2.001m 0 2.00102m {vdd})
-rpd_d     pd_d   pd_d0  1k
-rpdb_d    pdb_d  pdb_d0 1k
-xd vdda_d 0 pd_d pdb_d iref_d sbcs
-vload_d iref_d nload_d 0
-xbias_d vdda_d 0 pd_d pdb_d nload_d vcm_d vbp_d vbpc_d vpr_d bias
+* ------------------------------------------------------------------------------
+* Electrodes at the bench common mode, 300 mV of offset
+* ------------------------------------------------------------------------------
+vsp   sp    0   {bench_cm + offset/2}
+vsn   sn    0   {bench_cm - offset/2}
+xep   sp elp electrode
+xen   sn eln electrode
 
 .control
 set num_threads=1
-save i(vload_a) i(vload_b) i(vload_c) i(vload_d)
-tran 0.1u 11m 0 2u
+
+* case list: name, tramp, pd0, pd1, tpd1, tpd2, trel, fs1, fa, fb, tstop, tmax
+* A 10 ms ramp stalls at 0 C with steps of 10 us or more, so it runs at 2 us.
+set names = ( ramp10m ramp1u release pulse )
+set list_tramp = ( 10m 1u 1u 1u )
+set list_pd0 = ( 0 0 1 0 )
+set list_pd1 = ( 0 0 0 1 )
+set list_tpd1 = ( 10.1m 2u 200u 1m )
+set list_tpd2 = ( 10.2m 3u 201u 1.001m )
+set list_trel = ( 10m 1u 200.02u 1.00102m )
+set list_fs1 = ( 0 0 0 1 )
+set list_fa = ( 5m 0.5u 100u 62u )
+set list_fb = ( 6m 0.7u 150u 306u )
+set list_tstop = ( 11.2m 1.2m 1.4m 2.2m )
+set list_tmax = ( 2u 1u 1u 1u )
+
+let worst_iref_na = 10
+let worst_iref_ratio = 0
+let settle_iref_us = 0
+let settle_vbp_us = 0
+let settle_vbpc_us = 0
+let settle_vcm_us = 0
+let settle_vpr_us = 0
+let regulated = 1
+
+foreach k 1 2 3 4
+  set case = $names[$k]
+  alterparam tramp = $list_tramp[$k]
+  alterparam pd0 = $list_pd0[$k]
+  alterparam pd1 = $list_pd1[$k]
+  alterparam tpd1 = $list_tpd1[$k]
+  alterparam tpd2 = $list_tpd2[$k]
+  alterparam trel = $list_trel[$k]
+  alterparam fs1 = $list_fs1[$k]
+  alterparam fa = $list_fa[$k]
+  alterparam fb = $list_fb[$k]
+  reset
+  save i(viref) v(vbp) v(vbpc) v(vcm) v(vpr) v(out) v(xbias.nd) v(vdda)
+  tran 0.5u $list_tstop[$k] 0 $list_tmax[$k]
+
+  * --------------------------------------------------------------------------
+  * Final state at the end of the case, and its regulation
+  * --------------------------------------------------------------------------
+  let release = $list_trel[$k]
+  let stop = $list_tstop[$k]
+  let current = i(viref) * 1e9
+  meas tran fin_iref find current at=$list_tstop[$k]
+  meas tran fin_vbp find v(vbp) at=$list_tstop[$k]
+  meas tran fin_vbpc find v(vbpc) at=$list_tstop[$k]
+  meas tran fin_vcm find v(vcm) at=$list_tstop[$k]
+  meas tran fin_vpr find v(vpr) at=$list_tstop[$k]
+  meas tran fin_out find v(out) at=$list_tstop[$k]
+  meas tran fin_nd find v(xbias.nd) at=$list_tstop[$k]
+  meas tran fin_vdda find v(vdda) at=$list_tstop[$k]
+  let running = (fin_iref gt 5) * (fin_iref lt 20)
+  let centred = (fin_vcm gt 0.45) * (fin_vcm lt 0.6) * (abs(fin_out - fin_vcm) lt 0.1)
+  let mirrors = (fin_vbp gt 0.3) * (fin_vbp lt fin_vdda - 0.15) * (fin_vbpc gt 0.2) * (fin_vbpc lt fin_vbp)
+  let servo = (fin_vpr gt 0.005) * (fin_vpr lt fin_vcm) * (fin_nd gt 0.08) * (fin_nd lt fin_vcm - 0.1)
+  let regulated = regulated * running * centred * mirrors * servo
+  echo "$case: iref $&fin_iref nA, vbp $&fin_vbp, vbpc $&fin_vbpc, vcm $&fin_vcm, vpr $&fin_vpr, nd $&fin_nd, out $&fin_out"
+
+  * --------------------------------------------------------------------------
+  * Time from release to the last excursion outside the band
+  * --------------------------------------------------------------------------
+  * The bias nodes are judged up to 270 us after release, before the
+  * earliest fall of fs, against 1 % of their final value; the reference
+  * current over the whole case against 2 %. A node that never leaves its
+  * band reads zero.
+  let window = (time ge release) * (time le release + 270u)
+  let after = (time ge release)
+  let out_iref = (abs(current / fin_iref - 1) gt 0.02) * after * time
+  let out_vbp = (abs(v(vbp) / fin_vbp - 1) gt 0.01) * window * time
+  let out_vbpc = (abs(v(vbpc) / fin_vbpc - 1) gt 0.01) * window * time
+  let out_vcm = (abs(v(vcm) / fin_vcm - 1) gt 0.01) * window * time
+  let out_vpr = (abs(v(vpr) / fin_vpr - 1) gt 0.01) * window * time
+  let t_iref = (vecmax(out_iref) - release) * 1e6
+  let t_vbp = (vecmax(out_vbp) - release) * 1e6
+  let t_vbpc = (vecmax(out_vbpc) - release) * 1e6
+  let t_vcm = (vecmax(out_vcm) - release) * 1e6
+  let t_vpr = (vecmax(out_vpr) - release) * 1e6
+  let t_iref = t_iref * (t_iref gt 0)
+  let t_vbp = t_vbp * (t_vbp gt 0)
+  let t_vbpc = t_vbpc * (t_vbpc gt 0)
+  let t_vcm = t_vcm * (t_vcm gt 0)
+  let t_vpr = t_vpr * (t_vpr gt 0)
+  echo "$case: settles iref $&t_iref us, vbp $&t_vbp us, vbpc $&t_vbpc us, vcm $&t_vcm us, vpr $&t_vpr us"
+
+  * --------------------------------------------------------------------------
+  * Worst case over the four, iref the farthest from 10 nA in ratio
+  * --------------------------------------------------------------------------
+  let ratio = abs(ln(abs(fin_iref) / 10 + 1e-9))
+  if ratio gt worst_iref_ratio
+    let worst_iref_ratio = ratio
+    let worst_iref_na = fin_iref
+  end
+  if t_iref gt settle_iref_us
+    let settle_iref_us = t_iref
+  end
+  if t_vbp gt settle_vbp_us
+    let settle_vbp_us = t_vbp
+  end
+  if t_vbpc gt settle_vbpc_us
+    let settle_vbpc_us = t_vbpc
+  end
+  if t_vcm gt settle_vcm_us
+    let settle_vcm_us = t_vcm
+  end
+  if t_vpr gt settle_vpr_us
+    let settle_vpr_us = t_vpr
+  end
+end
 
 * ------------------------------------------------------------------------------
-* Current 1 ms after each case's last event
+* Figures, only when every case ended with all loops in regulation
 * ------------------------------------------------------------------------------
-let current_a = i(vload_a) * 1e9
-let current_b = i(vload_b) * 1e9
-let current_c = i(vload_c) * 1e9
-let current_d = i(vload_d) * 1e9
-meas tran iref_ramp10m_na find current_a at=11m
-meas tran iref_ramp1u_na  find current_b at=1.001m
-meas tran iref_release_na find current_c at=1.50002m
-meas tran iref_pulse_na   find current_d at=3.00102m
-
-* ------------------------------------------------------------------------------
-* Time from the last event to the last excursion beyond 2 % of that current
-* ------------------------------------------------------------------------------
-* A case that settles before its event reads zero.
-let outside_a = (abs(current_a / iref_ramp10m_na - 1) gt 0.02) * time
-let outside_b = (abs(current_b / iref_ramp1u_na - 1) gt 0.02) * time
-let outside_c = (abs(current_c / iref_release_na - 1) gt 0.02) * time
-let outside_d = (abs(current_d / iref_pulse_na - 1) gt 0.02) * time
-let settle_ramp10m_us = (vecmax(outside_a) - 10m) * 1e6
-let settle_ramp1u_us  = (vecmax(outside_b) - 1u) * 1e6
-let settle_release_us = (vecmax(outside_c) - 500.02u) * 1e6
-let settle_pulse_us   = (vecmax(outside_d) - 2.00102m) * 1e6
-if settle_ramp10m_us < 0
-  let settle_ramp10m_us = 0
+if regulated gt 0.5
+  echo "iref_na = $&worst_iref_na"
+  echo "settle_iref_us = $&settle_iref_us"
+  echo "settle_vbp_us = $&settle_vbp_us"
+  echo "settle_vbpc_us = $&settle_vbpc_us"
+  echo "settle_vcm_us = $&settle_vcm_us"
+  echo "settle_vpr_us = $&settle_vpr_us"
+else
+  echo "startup: no figure, a case ended with a bias loop out of regulation"
 end
-if settle_ramp1u_us < 0
-  let settle_ramp1u_us = 0
-end
-if settle_release_us < 0
-  let settle_release_us = 0
-end
-if settle_pulse_us < 0
-  let settle_pulse_us = 0
-end
-echo "settle_ramp10m_us = $&settle_ramp10m_us"
-echo "settle_ramp1u_us = $&settle_ramp1u_us"
-echo "settle_release_us = $&settle_release_us"
-echo "settle_pulse_us = $&settle_pulse_us"
-
-* ------------------------------------------------------------------------------
-* Worst case, farthest from 10 nA in ratio
-* ------------------------------------------------------------------------------
-* A case that never starts reads near zero and is the worst.
-let iref_na = iref_ramp10m_na
-let worst = abs(ln(abs(iref_ramp10m_na) / 10 + 1e-9))
-let distance = abs(ln(abs(iref_ramp1u_na) / 10 + 1e-9))
-if distance > worst
-  let worst = distance
-  let iref_na = iref_ramp1u_na
-end
-let distance = abs(ln(abs(iref_release_na) / 10 + 1e-9))
-if distance > worst
-  let worst = distance
-  let iref_na = iref_release_na
-end
-let distance = abs(ln(abs(iref_pulse_na) / 10 + 1e-9))
-if distance > worst
-  let worst = distance
-  let iref_na = iref_pulse_na
-end
-echo "iref_na = $&iref_na"
 .endc
 .end

@@ -336,7 +336,7 @@ C {lab_pin.sym} 2880 -760 0 0 {name=l_msr_g lab=vbp}
 C {lab_pin.sym} 2920 -730 0 0 {name=l_msr_d lab=hr}
 C {lab_pin.sym} 2920 -760 0 0 {name=l_msr_b lab=vdda}
 T {replica of a cell: MS} 2960 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -640 0 0 {name=MFR l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -640 0 0 {name=MFR l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -670 0 0 {name=l_mfr_s lab=hr}
 C {lab_pin.sym} 2880 -640 0 0 {name=l_mfr_g lab=vref}
 C {lab_pin.sym} 2920 -610 0 0 {name=l_mfr_d lab=vss}

@@ -44,19 +44,20 @@ C {lab_pin.sym} -20 -60 0 0 {name=l_ms1_g lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l_ms1_d lab=h1}
 C {lab_pin.sym} 20 -60 0 0 {name=l_ms1_b lab=vdda}
 T {3 nA from vbp; long, so its current hardly moves with h} 60 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MF1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MF1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l_mf1_s lab=h1}
 C {lab_pin.sym} -20 60 0 0 {name=l_mf1_g lab=m1}
 C {lab_pin.sym} 20 90 0 0 {name=l_mf1_d lab=vss}
 C {lab_pin.sym} 20 60 0 0 {name=l_mf1_b lab=h1}
-T {follower on m; 0.3 um2 of gate keeps its tunnelling into m near 10 fA} 60 50 0 0 0.2 0.2 {}
+T {follower on m; its gate tunnels into m (50 fA at fast_hot for 0.3 um2),
+so it is kept small} 60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MD11 l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l_md11_s lab=h1}
 C {lab_pin.sym} -20 180 0 0 {name=l_md11_g lab=j1}
 C {lab_pin.sym} 20 210 0 0 {name=l_md11_d lab=j1}
 C {lab_pin.sym} 20 180 0 0 {name=l_md11_b lab=h1}
-T {48 fingers of MF: the two diodes less MF give a VSG for MA and MB
-that follows the PMOS threshold, so I0 moves little over the corners} 60 170 0 0 0.2 0.2 {}
+T {48 fingers of the 0.15/2 unit: the two diodes less MF give a VSG for
+MA and MB that follows the PMOS threshold, so I0 moves little over the corners} 60 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MD21 l=2u w=7.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l_md21_s lab=j1}
 C {lab_pin.sym} -20 300 0 0 {name=l_md21_g lab=g1}
@@ -116,7 +117,7 @@ C {lab_pin.sym} 720 -90 0 0 {name=l_ms2_s lab=vdda}
 C {lab_pin.sym} 680 -60 0 0 {name=l_ms2_g lab=vbp}
 C {lab_pin.sym} 720 -30 0 0 {name=l_ms2_d lab=h2}
 C {lab_pin.sym} 720 -60 0 0 {name=l_ms2_b lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 60 0 0 {name=MF2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 60 0 0 {name=MF2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l_mf2_s lab=h2}
 C {lab_pin.sym} 680 60 0 0 {name=l_mf2_g lab=m2}
 C {lab_pin.sym} 720 90 0 0 {name=l_mf2_d lab=vss}
@@ -181,7 +182,7 @@ C {lab_pin.sym} 1420 -90 0 0 {name=l_ms3_s lab=vdda}
 C {lab_pin.sym} 1380 -60 0 0 {name=l_ms3_g lab=vbp}
 C {lab_pin.sym} 1420 -30 0 0 {name=l_ms3_d lab=h3}
 C {lab_pin.sym} 1420 -60 0 0 {name=l_ms3_b lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 60 0 0 {name=MF3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 60 0 0 {name=MF3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=l_mf3_s lab=h3}
 C {lab_pin.sym} 1380 60 0 0 {name=l_mf3_g lab=m3}
 C {lab_pin.sym} 1420 90 0 0 {name=l_mf3_d lab=vss}
@@ -246,7 +247,7 @@ C {lab_pin.sym} 2120 -90 0 0 {name=l_ms4_s lab=vdda}
 C {lab_pin.sym} 2080 -60 0 0 {name=l_ms4_g lab=vbp}
 C {lab_pin.sym} 2120 -30 0 0 {name=l_ms4_d lab=h4}
 C {lab_pin.sym} 2120 -60 0 0 {name=l_ms4_b lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 60 0 0 {name=MF4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 60 0 0 {name=MF4 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l_mf4_s lab=h4}
 C {lab_pin.sym} 2080 60 0 0 {name=l_mf4_g lab=m4}
 C {lab_pin.sym} 2120 90 0 0 {name=l_mf4_d lab=vss}
