@@ -34,7 +34,7 @@ vddd  vddd  0 pwl(0 0 {tramp} {vddd})
 vpdd  pdd   0 pwl(0 0 {tramp} {pd0*vddd} {tpd1} {pd0*vddd} {tpd1 + 20n} {pd1*vddd}
 +                 {tpd2} {pd1*vddd} {tpd2 + 20n} 0)
 rpd   pdd   pd  1k
-cpd   pd    0   10f
+cpd   pd    0   100f
 vfsd  fsd   0 pwl(0 0 {fa} 0 {fa + 20n} {fs1*vddd} {fb} {fs1*vddd} {fb + 20n} 0
 +                 {trel + 61u} 0 {trel + 61.02u} {vddd} {trel + 305u} {vddd} {trel + 305.02u} 0)
 rfs   fsd   fs  1k
@@ -111,16 +111,16 @@ foreach k 1 2 3 4
   * Final state at the end of the case, and its regulation
   * --------------------------------------------------------------------------
   let release = $list_trel[$k]
-  let stop = $list_tstop[$k]
+  let last = length(time) - 1
   let current = i(viref) * 1e9
-  meas tran fin_iref find current at=$list_tstop[$k]
-  meas tran fin_vbp find v(vbp) at=$list_tstop[$k]
-  meas tran fin_vbpc find v(vbpc) at=$list_tstop[$k]
-  meas tran fin_vcm find v(vcm) at=$list_tstop[$k]
-  meas tran fin_vpr find v(vpr) at=$list_tstop[$k]
-  meas tran fin_out find v(out) at=$list_tstop[$k]
-  meas tran fin_nd find v(xbias.nd) at=$list_tstop[$k]
-  meas tran fin_vdda find v(vdda) at=$list_tstop[$k]
+  let fin_iref = current[last]
+  let fin_vbp = v(vbp)[last]
+  let fin_vbpc = v(vbpc)[last]
+  let fin_vcm = v(vcm)[last]
+  let fin_vpr = v(vpr)[last]
+  let fin_out = v(out)[last]
+  let fin_nd = v(xbias.nd)[last]
+  let fin_vdda = v(vdda)[last]
   let running = (fin_iref gt 5) * (fin_iref lt 20)
   let centred = (fin_vcm gt 0.45) * (fin_vcm lt 0.6) * (abs(fin_out - fin_vcm) lt 0.1)
   let mirrors = (fin_vbp gt 0.3) * (fin_vbp lt fin_vdda - 0.15) * (fin_vbpc gt 0.2) * (fin_vbpc lt fin_vbp)
@@ -131,13 +131,12 @@ foreach k 1 2 3 4
   * --------------------------------------------------------------------------
   * Time from release to the last excursion outside the band
   * --------------------------------------------------------------------------
-  * The bias nodes are judged up to 270 us after release, before the
-  * earliest fall of fs, against 1 % of their final value; the reference
-  * current over the whole case against 2 %. A node that never leaves its
-  * band reads zero.
+  * Each node is judged up to 270 us after release, before the earliest fall
+  * of fs, whose edge couples into the ammeter: the bias nodes against 1 % of
+  * their final value, the reference current against 2 %. A node that never
+  * leaves its band reads zero, one that never enters it 270.
   let window = (time ge release) * (time le release + 270u)
-  let after = (time ge release)
-  let out_iref = (abs(current / fin_iref - 1) gt 0.02) * after * time
+  let out_iref = (abs(current / fin_iref - 1) gt 0.02) * window * time
   let out_vbp = (abs(v(vbp) / fin_vbp - 1) gt 0.01) * window * time
   let out_vbpc = (abs(v(vbpc) / fin_vbpc - 1) gt 0.01) * window * time
   let out_vcm = (abs(v(vcm) / fin_vcm - 1) gt 0.01) * window * time
