@@ -426,6 +426,14 @@ C {lab_pin.sym} 3420 -470 0 0 {name=l_mnc_s lab=vss}
 C {lab_pin.sym} 3420 -500 0 0 {name=l_mnc_b lab=vss}
 T {error amplifier; narrow and long so nd sits 0.2 to 0.33 V up and
 the replica and MNOC stay saturated; gate current on nd under 1 pA} 3460 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 40 0 0 {name=MAW l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 10 0 0 {name=l_maw_s lab=nd}
+C {lab_pin.sym} 3380 40 0 0 {name=l_maw_g lab=vpr}
+C {lab_pin.sym} 3420 70 0 0 {name=l_maw_d lab=vpr}
+C {lab_pin.sym} 3420 40 0 0 {name=l_maw_b lab=vdda}
+T {anti-windup: off in regulation, where vpr sits 0.09 to 0.13 V under nd
+and the body on vdda keeps its leak under 1 pA at fast_hot; after release,
+when the kick has driven nd high and vpr to vss, it moves charge from nd to vpr} 3460 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -360 0 0 {name=MPL1 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -390 0 0 {name=l_mpl1_s lab=vdda}
 C {lab_pin.sym} 3380 -360 0 0 {name=l_mpl1_g lab=vbp}
