@@ -83,18 +83,26 @@ $(BUILD)/cosim/wake_seq_cosim.so: $(COSIM_RTL)
 # Starting values for the awake operating point
 # ------------------------------------------------------------------------------
 
-# Rewrites the committed .nodeset files from the typical operating point of
-# the whole channel; run it after a change that moves that point far.
-NODESET_RUN := $(BUILD)/nodeset/run/spec/opdump/typ/run.log
+# Rewrites the committed .nodeset files from the settled state of a woken
+# channel at typ; run it after a change that moves that state far. The stab
+# nodeset leaves out the fast-settle gate drivers, whose amplifying values
+# hold the settle state off its own operating point. The ac bench's chain
+# and switch replicas start from the nodes of the chain and switch they copy.
+NODESET_RAW := $(BUILD)/nodeset/run/spec/settle/typ/settle_dump.raw
 
 nodeset: all
 	@mkdir -p $(BUILD)/nodeset
-	printf 'include = "signoff/ecg_channel.toml"\n[[bench]]\nname = "opdump"\ndeck = "char/op_dump.sp"\n' \
+	printf 'include = "signoff/ecg_channel.toml"\n[[bench]]\nname = "settle"\ndeck = "char/settle_dump.sp"\n' \
 	    > $(BUILD)/nodeset/config.toml
-	signoff sim $(BUILD)/nodeset/config.toml opdump --corner typ --schematic --out $(BUILD)/nodeset/run
-	$(TCLSH) scripts/gen_nodeset.tcl $(NODESET_RUN) > benches/channel_typ.nodeset
-	$(TCLSH) scripts/gen_nodeset.tcl $(NODESET_RUN) xdut.xamp.= xdut.= out=out,ox vcm=vcm \
-	    elp=elp eln=eln > benches/stab_typ.nodeset
+	signoff sim $(BUILD)/nodeset/config.toml settle --corner typ --schematic --out $(BUILD)/nodeset/run
+	$(TCLSH) scripts/gen_nodeset.tcl $(NODESET_RAW) > benches/channel_typ.nodeset
+	$(TCLSH) scripts/gen_nodeset.tcl $(NODESET_RAW) xdut.xamp.= xdut.= out=out,ox vcm=vcm \
+	    elp=elp eln=eln | grep -v 'xfast\.\(fsoff\|fson\|ng1\)' > benches/stab_typ.nodeset
+	( for copy in xzerohigh xzerolow; do \
+	    $(TCLSH) scripts/gen_nodeset.tcl $(NODESET_RAW) xdut.xamp.xresp.=$$copy. || exit 1; done; \
+	  for copy in xswhigh xswlow; do \
+	    $(TCLSH) scripts/gen_nodeset.tcl $(NODESET_RAW) xdut.xamp.xfast.=$$copy. || exit 1; done ) \
+	    | grep -v '\.\(fsoff\|fson\|ng1\)' > benches/ac_replicas.nodeset
 
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI

@@ -37,20 +37,13 @@ xshift_pd  vdda vddd 0 pdin pd pdb  level_shift
 * input-side device (xm1 of pseudo_res), read from the device itself.
 
 xsbcs  vdda 0 pd pdb iref                      sbcs
-xbias  vdda 0 pd pdb iref vcm vbp vbpc vpr     bias
-xota   vdda 0 pd pdb vbp vbpc inp_g inn_g out  ota
+xbias  vdda 0 pd pdb iref vcm vbp vbpc vpr fs  bias
+xota   vdda 0 pd pdb vbp vbpc inp inn out      ota
 xcaps  elp eln inp inn out vcm                 fb_caps
-xresn  inn_r out vpr 0                         pseudo_res
-xresp  inp_r vcm vpr 0                         pseudo_res
-xfast  vdda 0 fs pdb vcm inn_s out inp_s       fast_settle
+xresn  inn out vpr 0 vdda vbp fs               pseudo_res
+xresp  inp vcm vpr 0 vdda vbp fs               pseudo_res
+xfast  vdda 0 fs pdb vcm inn out inp           fast_settle
 
-* positive current leaves the input node
-vgatep  inp inp_g 0
-vgaten  inn inn_g 0
-vswp    inp inp_s 0
-vswn    inn inn_s 0
-vchainp inp inp_r 0
-vchainn inn inn_r 0
 
 * ------------------------------------------------------------------------------
 * Electrodes: 1 V differential AC, 300 mV offset, next stage on out
@@ -71,8 +64,8 @@ cload out 0 2p
 ecopyvcm  rvcm   0 vcm 0 1
 vzerohigh rhigh  rvcm dc 1m
 vzerolow  rlow   rvcm dc -1m
-xzerohigh rhigh vcm vpr 0 pseudo_res
-xzerolow  rlow  vcm vpr 0 pseudo_res
+xzerohigh rhigh vcm vpr 0 vdda vbp fs pseudo_res
+xzerolow  rlow  vcm vpr 0 vdda vbp fs pseudo_res
 
 * Open switches with their input terminals at vcm and the output terminal
 * 0.3 V above and below it, where a plain NMOS switch would leak.
@@ -92,9 +85,10 @@ bphit phit 0 v=8.617333e-5*(temper+273.15)
 * The input nodes sit on teraohms, where Newton's method alone often fails.
 * It converges from the typical operating point of the amplifier.
 .include stab_typ.nodeset
+.include ac_replicas.nodeset
 
 * Femtoampere input currents need a tight absolute tolerance.
-.options itl1=20000 abstol=1e-16
+.options itl1=100000 abstol=1e-16
 
 .control
 set num_threads=1
@@ -105,21 +99,25 @@ set num_threads=1
 
 op
 
-let gate_p_fa   = 1e15 * i(vgatep)
-let gate_n_fa   = 1e15 * i(vgaten)
-let switch_p_fa = 1e15 * i(vswp)
-let switch_n_fa = 1e15 * i(vswn)
-let chain_p_fa  = 1e15 * i(vchainp)
-let chain_n_fa  = 1e15 * i(vchainn)
-let junction_p_fa = -1e15 * @n.xresp.xm1.nsg13_lv_nmos[ijd]
-let junction_n_fa = -1e15 * @n.xresn.xm1.nsg13_lv_nmos[ijd]
+* Currents leaving each input, read from the devices on it: zero-volt
+* ammeters on these teraohm nodes kept Newton's method from converging.
+* A terminal current into an nMOS is ids - igd - ijd at its drain; the pMOS
+* outputs carry the opposite sign.
+let gate_p_fa   = 1e15 * @n.xota.xm2.nsg13_lv_nmos[ige]
+let gate_n_fa   = 1e15 * @n.xota.xm1.nsg13_lv_nmos[ige]
+let switch_p_fa = 1e15 * (@n.xfast.xms4.nsg13_lv_nmos[ids] - @n.xfast.xms4.nsg13_lv_nmos[igd] - @n.xfast.xms4.nsg13_lv_nmos[ijd])
+let switch_n_fa = 1e15 * (@n.xfast.xms1.nsg13_lv_nmos[ids] - @n.xfast.xms1.nsg13_lv_nmos[igd] - @n.xfast.xms1.nsg13_lv_nmos[ijd])
+let chain_p_fa  = -1e15 * (@n.xresp.xma1.nsg13_lv_pmos[ids] - @n.xresp.xma1.nsg13_lv_pmos[igd] - @n.xresp.xma1.nsg13_lv_pmos[ijd])
+let chain_n_fa  = -1e15 * (@n.xresn.xma1.nsg13_lv_pmos[ids] - @n.xresn.xma1.nsg13_lv_pmos[igd] - @n.xresn.xma1.nsg13_lv_pmos[ijd])
+let junction_p_fa = 1e15 * @n.xresp.xma1.nsg13_lv_pmos[ijd]
+let junction_n_fa = 1e15 * @n.xresn.xma1.nsg13_lv_pmos[ijd]
 let ip_fa = gate_p_fa + switch_p_fa + junction_p_fa
 let in_fa = gate_n_fa + switch_n_fa + junction_n_fa
 let i0_fa = 1e15 * v(phit) * (i(vzerolow) - i(vzerohigh)) / 2m
 let imbalance_fa = in_fa - ip_fa
 
-let replica_pa = 1e12 * @n.xbias.xmnrr.nsg13_lv_nmos[ids]
-let replica_gate_pa = 1e12 * abs(@n.xbias.xmnf1.nsg13_lv_nmos[ige])
+let replica_pa = 1e12 * @n.xbias.xmrr.nsg13_lv_pmos[ids]
+let replica_gate_pa = 1e12 * abs(@n.xbias.xmnc.nsg13_lv_nmos[ige])
 
 let out_vcm_mv = 1e3 * (v(out) - v(vcm))
 let tail_vds_v = v(xota.tail)
@@ -142,12 +140,12 @@ let sw_diff_fa = max(abs(sw_high_n_fa - sw_high_p_fa), abs(sw_low_n_fa - sw_low_
 
 * Capacitors carry no current at a true DC point, so the three branches of
 * each floating input must add up to zero. A transient fallback leaves the
-* input capacitors charging, and the sum then shows their current. The
-* branch currents come out of the solver in steps of 2 fA and more, while a
-* fallback leaves hundreds of picoamperes.
+* input capacitors charging, and the sum then shows their current. Read from
+* the devices' own outputs the sum leaves about 50 fA unaccounted at typ,
+* while a fallback leaves hundreds of picoamperes.
 let residual_p_fa = abs(gate_p_fa + switch_p_fa + chain_p_fa)
 let residual_n_fa = abs(gate_n_fa + switch_n_fa + chain_n_fa)
-let dc_ok = (residual_p_fa lt 50) * (residual_n_fa lt 50)
+let dc_ok = (residual_p_fa lt 100) * (residual_n_fa lt 100)
 let out_ok = (abs(out_vcm_mv) lt 100) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
 let servo_ok = replica_pa gt 10 * replica_gate_pa
 let buffer_ok = abs(v(vcm) - v(xbias.vref)) lt 0.05

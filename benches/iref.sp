@@ -32,7 +32,7 @@ xdut vdda 0 pd pdb iref sbcs
 * Load: the bias cell, through a bench ammeter at its input
 * ------------------------------------------------------------------------------
 vload  iref  nload 0
-xbias  vdda 0 pd pdb nload vcm vbp vbpc vpr bias
+xbias  vdda 0 pd pdb nload vcm vbp vbpc vpr 0 bias
 
 .control
 set num_threads=1

@@ -47,7 +47,7 @@ vdda_shift  vl  0 pwl(0 0 10u {vdd})
 xlpd   vl vddd 0 pd pda pdba                     level_shift
 xlfs   vl vddd 0 fs fsx fsbx                     level_shift
 xsbcs  vs 0 pda pdba irefx                       sbcs
-xbias  vb 0 pda pdba irefb vcmb vbpb vbpcb vprb  bias
+xbias  vb 0 pda pdba irefb vcmb vbpb vbpcb vprb 0 bias
 xamp   va 0 pda pdba 0 va va vprb vcmb elpb elnb outb   amp
 vbref  irefb 0 0
 vbelp  elpb 0 {bench_cm}

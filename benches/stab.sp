@@ -30,20 +30,12 @@ xshift_pd  vdda vddd 0 pdin pd pdb  level_shift
 * ------------------------------------------------------------------------------
 
 xsbcs  vdda 0 pd pdb iref                     sbcs
-xbias  vdda 0 pd pdb iref vcm vbp vbpc vpr    bias
-xota   vdda 0 pd pdb vbp vbpc inp_g inn_g ox  ota
+xbias  vdda 0 pd pdb iref vcm vbp vbpc vpr fs bias
+xota   vdda 0 pd pdb vbp vbpc inp inn ox  ota
 xcaps  elp eln inp inn out vcm                fb_caps
-xresn  inn_r out vpr 0                        pseudo_res
-xresp  inp_r vcm vpr 0                        pseudo_res
-xfast  vdda 0 fs pdb vcm inn_s out inp_s      fast_settle
-
-* input-node ammeters for the DC-point check
-vgatep  inp inp_g 0
-vgaten  inn inn_g 0
-vswp    inp inp_s 0
-vswn    inn inn_s 0
-vchainp inp inp_r 0
-vchainn inn inn_r 0
+xresn  inn out vpr 0 vdda vbp fs            pseudo_res
+xresp  inp vcm vpr 0 vdda vbp fs            pseudo_res
+xfast  vdda 0 fs pdb vcm inn out inp      fast_settle
 
 * Loop probe (voltage and current injection at the OTA output)
 vprobe ox out dc 0 ac 0
@@ -67,7 +59,7 @@ cload out 0 2p
 .include stab_typ.nodeset
 
 * Femtoampere input currents need a tight absolute tolerance.
-.options itl1=20000 abstol=1e-16
+.options itl1=100000 abstol=1e-16
 
 .control
 set num_threads=1
@@ -82,8 +74,8 @@ set num_threads=1
 * fallback leaves hundreds of picoamperes.
 op
 set vdd_value = "$&v(vdda)"
-let residual_fa = 1e15 * max(abs(i(vgatep) + i(vswp) + i(vchainp)), abs(i(vgaten) + i(vswn) + i(vchainn)))
-let amp_ok = (residual_fa lt 50) * (abs(v(out) - v(vcm)) lt 0.1) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
+let residual_fa = 1e15 * max(abs(@n.xota.xm2.nsg13_lv_nmos[ige] + @n.xfast.xms4.nsg13_lv_nmos[ids] - @n.xfast.xms4.nsg13_lv_nmos[igd] - @n.xfast.xms4.nsg13_lv_nmos[ijd] - @n.xresp.xma1.nsg13_lv_pmos[ids] + @n.xresp.xma1.nsg13_lv_pmos[igd] + @n.xresp.xma1.nsg13_lv_pmos[ijd]), abs(@n.xota.xm1.nsg13_lv_nmos[ige] + @n.xfast.xms1.nsg13_lv_nmos[ids] - @n.xfast.xms1.nsg13_lv_nmos[igd] - @n.xfast.xms1.nsg13_lv_nmos[ijd] - @n.xresn.xma1.nsg13_lv_pmos[ids] + @n.xresn.xma1.nsg13_lv_pmos[igd] + @n.xresn.xma1.nsg13_lv_pmos[ijd]))
+let amp_ok = (residual_fa lt 100) * (abs(v(out) - v(vcm)) lt 0.1) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
 set amp_ok = "$&amp_ok"
 echo "amplifying state: residual $&residual_fa fA, out $&v(out), vcm $&v(vcm), valid $amp_ok"
 if $amp_ok = 0
@@ -117,7 +109,7 @@ alter ivref ac = 0
 * The inputs are driven through the switches here, so the check allows 100 fA.
 alter vfs dc = $vdd_value
 op
-let residual_fa = 1e15 * max(abs(i(vgatep) + i(vswp) + i(vchainp)), abs(i(vgaten) + i(vswn) + i(vchainn)))
+let residual_fa = 1e15 * max(abs(@n.xota.xm2.nsg13_lv_nmos[ige] + @n.xfast.xms4.nsg13_lv_nmos[ids] - @n.xfast.xms4.nsg13_lv_nmos[igd] - @n.xfast.xms4.nsg13_lv_nmos[ijd] - @n.xresp.xma1.nsg13_lv_pmos[ids] + @n.xresp.xma1.nsg13_lv_pmos[igd] + @n.xresp.xma1.nsg13_lv_pmos[ijd]), abs(@n.xota.xm1.nsg13_lv_nmos[ige] + @n.xfast.xms1.nsg13_lv_nmos[ids] - @n.xfast.xms1.nsg13_lv_nmos[igd] - @n.xfast.xms1.nsg13_lv_nmos[ijd] - @n.xresn.xma1.nsg13_lv_pmos[ids] + @n.xresn.xma1.nsg13_lv_pmos[igd] + @n.xresn.xma1.nsg13_lv_pmos[ijd]))
 let settle_ok = (residual_fa lt 100) * (abs(v(out) - v(vcm)) lt 0.02)
 set settle_ok = "$&settle_ok"
 echo "settle state: residual $&residual_fa fA, out $&v(out), vcm $&v(vcm), valid $settle_ok"

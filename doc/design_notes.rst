@@ -86,10 +86,11 @@ the noise row are in Section 3.
 
 ``sizing/sbcs_sizes.tcl`` solves the inversion-level equations of Design of
 an Ultra-Low-Power Current Source (Sections 3 to 5) with i_f2 = 3 and
-S4/S3 = 4, from the measured I_SQ. V_x is taken exactly from the ACM at
-i_f4 = 0.05 (59.3 mV, against 56.8 mV from the weak-inversion formula),
-which gives S2/S1 = 1.273. The chosen unit arrangements are solved forward
-again by the script and give 9.82 nA. ``make sizing`` reruns it.
+S4/S3 = 16, from the measured I_SQ. V_x is taken exactly from the ACM at
+i_f4 = 0.05 (99.3 mV, phi_t ln 33 in weak inversion), which gives
+S2/S1 = 2.81. The pMOS mirror runs at i_f = 8, so its mismatch weighs less
+(Section 4). The chosen unit arrangements are solved forward again by the
+script and give 9.95 nA. ``make sizing`` reruns it.
 
 Two devices were added to the paper's circuit. M8c, an nMOS cascode gated
 from vg1, holds the drain of M8 at the gate voltage of M9, and M11 is the
@@ -147,6 +148,37 @@ Weak-inversion diodes at fast_hot.
   sensitivity to the sizing ratios about fifteenfold and left a stuck
   low-current state, so it was not kept.
 
+Timestep too small on pd of the drawn core.
+  The core bench stopped at 1.73 us on node pd of the extracted core at
+  typ, which carried only its wiring capacitance behind 1 kOhm. The bench
+  now ramps the supply from zero over 100 us with 100 fF on pd and pdb. With
+  0.3 um start-up NOR devices 2 of 30 mismatch samples still stopped there,
+  so the NOR devices are 0.6 um long.
+
+Magic box units.
+  In the kit's Magic set-up ``box values`` takes microns. Coordinates given
+  in 5 nm grid units wrote a 1 GB GDS, so the script rounds microns to the
+  grid.
+
+Routing congestion in the core.
+  With the three nMOS arrays in one band the tiers needed 17 to 27 tracks
+  against 16, and a shared spine merged the M2 tracks of two columns (Magic
+  DRC). Each column now has its own spine, Metal4 buses cross between
+  columns, and M2 tracks are 0.22 um wide on a 0.44 um pitch.
+
+Wire estimates in the schematic.
+  The estimated wire capacitors of the first build made LVS fail against
+  the drawn core, which has no such devices. They were removed. Every
+  channel bench now simulates the extracted core.
+
+Start-up release at picoampere currents (open).
+  The start-up compares two copies whose ratio depends only on V_x, and V_x
+  is near its final value even at picoampere currents, so the kick can let
+  go while the core carries tens of pA. On the schematic at slow_cold the
+  10 ms ramp case reads 8.40 nA 1 ms after the ramp and settles in 991 us.
+  The extracted core settles before the ramp ends at every corner. A
+  start-up that senses the current level would remove the case.
+
 3.2 OTA
 -------
 
@@ -173,6 +205,51 @@ Drain-overlap tunnelling.
   With the pair drains near vdda the input gates drew several pA through
   the drain overlap. nMOS cascodes now hold the pair drains 0.10 to 0.14 V
   above the tail, within 0.1 V of the gate.
+
+Input pair at L = 1 um.
+  At fast_hot a 400/1 um pair sits at only 10 to 16 mV of VGS, and its gate
+  current reverses once the drain is 12 mV above the gate. The pair is
+  140/2.8 um (392 um2), which gives 35 to 40 mV.
+
+Replica drain bias.
+  With the first cascode replica (MDC 12/4 um) the pair drains sat 39 mV
+  above the gates at fast_hot, and the gate current flowed into the inputs
+  (+311 fA at vcm 0.50 V). MDC 27/4 um gave -5 mV but left the pair 27 mV
+  of VDS and 64.6 dB of OTA gain. MDC 30/10 um with 10 um cascodes gives
+  +23 to +30 mV and 86 dB.
+
+Mirror-load flicker.
+  A 30/10 um load gave 3.57 uVrms of load flicker at the electrodes. Two
+  60/10 um devices in series per side give 1.81 uVrms. Three in series
+  would cut the OTA total further but the mirror pole cost 8 degrees, so
+  two were kept.
+
+Short switches at slow_cold.
+  A 0.13 um fast-settle switch measured 519 kOhm at slow_cold with vcm near
+  0.55 V, because the halo raises the threshold of short devices. A pMOS
+  transmission gate leaked 0.27 to 1.8 pA. The switches are 1 um long
+  (input side 1/1 um, output side 4/1 um).
+
+Ideal pd levels in ac and stab.
+  With ideal sources on the clamps the typical operating point fell back to
+  a transient. The benches now drive pd and pdb through the level shifter,
+  as in the channel.
+
+Settle state held off its point by the nodeset.
+  The stab nodeset carried the amplifying values of the fast-settle gate
+  drivers, and the settle state then fell back to a transient. The stab
+  nodeset leaves out those three nodes and both states converge directly.
+
+Replica stack in power-down.
+  With nbc clamped, MDP and MDC conducted backwards at zero VGS and the OTA
+  drew 59.9 nA in power-down at fast_hot. The MDS switch opens the replica
+  (channel total 38.9 nA with the first bias cell).
+
+Solver residual at the inputs.
+  The branch currents at the input nodes come out of ngspice in steps of
+  about 1.8 fA, so the benches' check for a true DC point allows 50 fA at
+  each input (100 fA in the settle state). A transient fallback leaves
+  residuals of 1e5 fA or more.
 
 3.3 Pseudo-resistors and their bias
 -----------------------------------
@@ -217,6 +294,51 @@ Servo out of regulation at fast_hot.
 Operating point at slow_cold (open).
   The awake operating point of the whole channel does not converge at
   slow_cold in ``ac``, although the transient benches run there.
+
+Balanced NMOS cell rectified through the body effect.
+  An NMOS cell whose gate follows its midpoint with slope 1 moved the
+  output centre by 177 mV at typ under a full-scale swing, 102 mV with slope
+  1.1 and -187 mV with slope 1.2, so no fixed slope holds over the corners.
+  A cell of two back-to-back PMOS with sources and n-well on the midpoint
+  moved it 2 mV in the same test, so the balanced pseudo-resistor is PMOS.
+
+Gate shift spread over the corners.
+  A follower and one diode between midpoint and gate spread I0 from 7 fA
+  at slow_cold to 14 pA at fast_hot at a fixed bias current. A two-diode
+  translinear loop (follower MF up, MD1 and MD2 down) cuts the spread to
+  about 2.
+
+Servo oscillation.
+  The replica's gate load put a 6 kHz pole in the vpr loop and the servo
+  oscillated at typ and slow_cold with a 10 fF Miller capacitor, and a
+  2000-finger replica at 1.25 nA oscillated at slow_cold. A unity pMOS
+  buffer (MBF, MBD) drives the replica gates, the Miller capacitor is
+  30 fF, and the replica has 200 fingers.
+
+Reference sink at fast_hot.
+  The 125 pA sink stack runs at 17 mV of VGS at fast_hot, where drain-induced
+  barrier lowering tripled its copy. A cascode diode (MNQC) and cascode
+  (MNOC) hold it.
+
+Servo railed at fast_hot.
+  The leakage of the MK stack exceeded the current that the chain needed.
+  MD was widened from 12 to 48 fingers, which also raised vpr at typ from
+  0.116 to 0.16 V.
+
+Anti-windup leakage.
+  An anti-windup pMOS to vss leaked about 0.5 nA at fast_hot. MAW now runs
+  from nd to vpr with its body on vdda, and cuts vpr settling by 40 to
+  120 us.
+
+Follower body tied to its gate.
+  Tying MF's body to its gate gained about 0.1 V of headroom but drew
+  117 fA from the midpoints through its drain junction, and was reverted.
+
+False state of a DC sweep.
+  A DC sweep of the chain, or a transient started from its operating point,
+  left the floating midpoints in a false state (1.7 pA at 0 V, device
+  currents unbalanced). The pseudo_res bench ramps the chain quasi-statically
+  over 100 ms from zero supply.
 
 3.4 Wake-up
 -----------

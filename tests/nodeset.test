@@ -17,7 +17,7 @@ proc generate {args} {
 test plain-dump {every node voltage becomes a nodeset value} -body {
     set text [generate [file join $cases op_dump_small.log]]
     list [regexp {\.nodeset v\(out\)=0\.3368} $text] \
-         [regexp {\+ v\(xdut\.xamp\.inp\)=0\.3078} $text] \
+         [regexp {\.nodeset v\(xdut\.xamp\.inp\)=0\.3078} $text] \
          [regexp {branch} $text]
 } -result {1 1 0}
 
@@ -42,6 +42,16 @@ test empty-log {a log with no node voltages fails} -body {
 test bad-rule {a rule without a target fails} -body {
     generate [file join $cases op_dump_small.log] out=
 } -returnCodes error -match glob -result {*bad rule*}
+
+test raw-last-point {a transient raw file gives its last point} -body {
+    set text [generate [file join $cases settle_small.raw]]
+    list [regexp {v\(out\)=0\.5277} $text] [regexp {v\(xdut\.xamp\.inp\)=0\.5271} $text] \
+         [regexp {vdda|time} $text]
+} -result {1 1 0}
+
+test raw-short {a raw file cut off inside its last point fails} -body {
+    generate [file join $cases settle_short.raw]
+} -returnCodes error -match glob -result {*not a complete*}
 
 set failures $tcltest::numTests(Failed)
 cleanupTests
