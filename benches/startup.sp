@@ -34,7 +34,10 @@ vddd  vddd  0 pwl(0 0 {tramp} {vddd})
 vpdd  pdd   0 pwl(0 0 {tramp} {pd0*vddd} {tpd1} {pd0*vddd} {tpd1 + 20n} {pd1*vddd}
 +                 {tpd2} {pd1*vddd} {tpd2 + 20n} 0)
 rpd   pdd   pd  1k
-cpd   pd    0   100f
+
+* pin and wire load on pd; with 100 fF the release edge stalled ngspice
+* (timestep too small on pd) on the extracted core at fast_hot
+cpd   pd    0   1p
 vfsd  fsd   0 pwl(0 0 {fa} 0 {fa + 20n} {fs1*vddd} {fb} {fs1*vddd} {fb + 20n} 0
 +                 {trel + 61u} 0 {trel + 61.02u} {vddd} {trel + 305u} {vddd} {trel + 305.02u} 0)
 rfs   fsd   fs  1k
