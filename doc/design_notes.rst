@@ -293,66 +293,32 @@ Servo out of regulation at fast_hot.
 
 Operating point at slow_cold (open).
   The awake operating point of the whole channel does not converge at
-  slow_cold in ``ac``, although the transient benches run there.
-
-Balanced NMOS cell rectified through the body effect.
-  An NMOS cell whose gate follows its midpoint with slope 1 moved the
-  output centre by 177 mV at typ under a full-scale swing, 102 mV with slope
-  1.1 and -187 mV with slope 1.2, so no fixed slope holds over the corners.
-  A cell of two back-to-back PMOS with sources and n-well on the midpoint
-  moved it 2 mV in the same test, so the balanced pseudo-resistor is PMOS.
-
-Gate shift spread over the corners.
-  A follower and one diode between midpoint and gate spread I0 from 7 fA
-  at slow_cold to 14 pA at fast_hot at a fixed bias current. A two-diode
-  translinear loop (follower MF up, MD1 and MD2 down) cuts the spread to
-  about 2.
-
-Servo oscillation.
-  The replica's gate load put a 6 kHz pole in the vpr loop and the servo
-  oscillated at typ and slow_cold with a 10 fF Miller capacitor, and a
-  2000-finger replica at 1.25 nA oscillated at slow_cold. A unity pMOS
-  buffer (MBF, MBD) drives the replica gates, the Miller capacitor is
-  30 fF, and the replica has 200 fingers.
-
-Reference sink at fast_hot.
-  The 125 pA sink stack runs at 17 mV of VGS at fast_hot, where drain-induced
-  barrier lowering tripled its copy. A cascode diode (MNQC) and cascode
-  (MNOC) hold it.
-
-Servo railed at fast_hot.
-  The leakage of the MK stack exceeded the current that the chain needed.
-  MD was widened from 12 to 48 fingers, which also raised vpr at typ from
-  0.116 to 0.16 V.
-
-Anti-windup leakage.
-  An anti-windup pMOS to vss leaked about 0.5 nA at fast_hot. MAW now runs
-  from nd to vpr with its body on vdda, and cuts vpr settling by 40 to
-  120 us.
-
-Follower body tied to its gate.
-  Tying MF's body to its gate gained about 0.1 V of headroom but drew
-  117 fA from the midpoints through its drain junction, and was reverted.
-
-False state of a DC sweep.
-  A DC sweep of the chain, or a transient started from its operating point,
-  left the floating midpoints in a false state (1.7 pA at 0 V, device
-  currents unbalanced). The pseudo_res bench ramps the chain quasi-statically
-  over 100 ms from zero supply.
+  slow_cold in ``ac`` and ``stab``. With the first bias cell the servo was
+  out of regulation there. With the redesigned cell and the balanced
+  chains Newton's method runs until the bench's 15 minute limit from the
+  typical nodeset, while the transient benches (startup, wake, channel)
+  run at slow_cold. A nodeset of the slow corner's own settled state is
+  the next step.
 
 3.4 Wake-up
 -----------
 
-Output still drifting at 15 ms (open).
-  The wake bench measures the output error against the amplifier's DC
-  operating point as well as against its 15 ms value. At typ the output is
-  within 5.6 mV of the 15 ms value at 500 us, but the DC point lies 12 mV
-  from vcm and the output sits 21.3 mV from it at 15 ms in the negative
-  offset polarity (``wake`` at typ). Fast settle leaves both inputs at vcm,
-  while their DC levels lie 50 mV lower, set by the gate current through the
-  pseudo-resistors, and the two inputs' gate currents differ by about 13 fA.
-  The output then moves by that difference over the pseudo-resistor time
-  constant, about 0.1 s. At fast_hot the same error is 9.4 mV.
+Output still drifting at 15 ms.
+  With the first bias cell and the single-gate NMOS chains the output sat
+  21.3 mV from its 15 ms value at typ, drifting toward a DC point set by the
+  inputs' gate currents. With the new input network on that bias cell the
+  drift grew to 407 mV, because the chain's inner nodes and vpr were still
+  far from their DC values when fast settle ended. The balanced chains and
+  the boosted vcm buffer brought it to 32.3 mV (``wake`` at typ).
+
+Electrode charge after fast settle (open).
+  The remaining wake error changes sign with the offset polarity. Fast
+  settle charges each 60 pF input capacitor to half the 300 mV offset, and
+  that 9 pC flows through the electrode model (51 kOhm with 47 nF), whose
+  2.4 ms time constant outlasts the 250 us of fast settle. The electrode
+  voltage then relaxes by about 0.2 mV, a hundred times larger at the
+  output. A longer fast settle breaks the 500 us wake budget, and a smaller
+  Cin costs noise (Section 5), so the row stays open.
 
 3.5 Bias cell
 -------------
@@ -414,7 +380,23 @@ Operating point of the whole channel.
   range that Newton's method handles badly. The decks that need the awake
   op set ``itl1=20000`` and start from the typical operating point of the
   whole channel, ``benches/channel_typ.nodeset``, which
-  ``scripts/gen_nodeset.tcl`` writes from a run of ``char/op_dump.sp``.
+  ``scripts/gen_nodeset.tcl`` writes (``make nodeset``).
+
+Operating point of the redesigned channel.
+  With the balanced pseudo-resistor the awake operating point fell back to
+  a transient at typ in ac, stab and noise, and ``char/op_dump.sp`` could
+  no longer give the nodesets. Two changes brought direct convergence. The
+  nodesets are now the last point of a woken channel 20 ms after release
+  (``char/settle_dump.sp``), and the zero-volt ammeters on the input nodes
+  were removed, since their femtoampere branch currents never met the
+  solver's tolerance. The benches read the input currents from the devices'
+  own outputs, in PSP's frame (drain at the higher node of an nMOS), and the
+  three parts then add up to 7 to 12 fA at typ and fast_hot.
+
+Channel fit took 12 minutes.
+  The waveform reader copied a column list on every sample (``linsert`` on a
+  shared list), which is quadratic in the record length. It appends into an
+  array now, and the 90 ms record takes 5 s.
 
 Fast settle closed by an altered source.
   Closing fast settle with ``alter`` between analyses once left the
@@ -433,3 +415,94 @@ ngspice plot scoping.
   Vectors made by ``let`` belong to the plot that was current, so a value
   computed after ``op`` is gone once ``ac`` or ``tran`` has run. The decks
   carry such values across analyses in ``set`` variables.
+
+4. Reference mismatch
+=====================
+
+The iref bench runs 30 fixed-seed mismatch samples at typ. Running them with
+mismatch on one device group at a time (first sizes) gave the shares below,
+from private copies of the bench with the others' mismatch switched off.
+
+============== ===========
+Group          sigma/mean
+============== ===========
+pMOS mirror    4.06 %
+M3/M4          2.61 %
+M1/M2          2.41 %
+M8/M9          2.27 %
+M8c            0.07 %
+start-up       0.02 %
+============== ===========
+
+The attempts are listed below. Each figure is sigma/mean of 30 samples at
+typ from ``signoff sim signoff/ecg_channel.toml iref --corner typ --samples
+30``, with ``--schematic`` for the schematic column.
+
+======================================================== =========== ==========
+Attempt                                                  Schematic   Extracted
+======================================================== =========== ==========
+First build                                              5.20 %
+1: pMOS mirror from i_f 0.9 to 8, MT three units         4.98 %      4.73 %
+2: S4/S3 = 8 with M3 as [10 5 2]                         5.43 %
+3: S4/S3 = 8, M3 [5 5 5 5], M1 [2 + 11]                  4.70 %      4.69 %
+4: S4/S3 = 16, M3 eight columns of 5, M1 [3 2 + 16]      3.43 %      3.16 %
+======================================================== =========== ==========
+
+Attempt 2 lost one sample to a timestep stall on pd and was not kept.
+Attempt 4 is the drawn core. It meets the 4 % stretch row on the extracted
+core and misses the 3 % aim on the schematic. Its linearised breakdown
+before the last step was M8 1.67, M9 1.56, M2 1.51, M4 1.48 and M7 1.46 %.
+Larger M2 (12 or 24 units) gave 3.68 and 2.79 % but stalled the slow ramp
+at slow_cold (about 9 pA) and lengthened settling to 470 us, and a pMOS
+mirror at i_f 16 drew 0.5 nA of gate current from vbp and lowered the
+reference to 8.56 nA. M8, M9 and M4 at four times the area no longer fit in
+80 x 80 um. None of these was kept.
+
+5. Noise
+========
+
+The table below gives each noise attempt at typ, from ``signoff sim
+signoff/ecg_channel.toml noise --corner typ --schematic`` with the input
+network of the row. The terms are rms at the electrodes over 0.5 to 100 Hz.
+
+============================================ ======= ====== ====== ===== ===== =====
+Attempt                                      Total   Pair   Load   Gate  Chain Rest
+============================================ ======= ====== ====== ===== ===== =====
+1: first build, Cin 10 pF, 100 um2 pair      13.9    4.7           8.5   9.3   3.7
+2: Cin 60 pF, 200/2 pair, 30/10 load         5.13    2.36   3.57   1.70  1.61  1.5
+3: load two 60/10 in series, pair 140/2.8    4.28    2.43   1.81   1.88  1.93  1.07
+4: as 3, vcm forced to 0.52 V                4.37    2.39   1.76   2.11  2.18
+5: balanced pMOS pseudo-resistor, vcm 0.53 V 5.25    2.56   1.91   1.98        3.66
+============================================ ======= ====== ====== ===== ===== =====
+
+Attempt 1 has the load's flicker under Rest, and attempt 5 has the chains
+under Rest. Attempts 3 and 4 used the first bias cell and the single-gate
+NMOS chain. In attempt 5 the chains carry the inputs' net current of 425 fA
+at typ, far above I0 (81 fA), so their shot noise 2q(I + 2 I0) rises, and
+the inputs sit 155 mV below vcm. The 5 uVrms row is missed by 0.25 uVrms
+(5.23 uVrms in the sign-off run, on the extracted core), and the 3 uVrms
+stretch is out of reach on this architecture (design review, finding C7).
+
+6. Crossings of the ranges
+==========================
+
+``make crossings`` runs each block's shortest bench once at four corners of
+``char/crossings.toml`` that the three sign-off corners leave out:
+ss_cold_low (ss, 1.08 V, 0 C), ff_hot_low (ff, 1.08 V, 70 C),
+ff_passive_slow (ff with res and cap at wcs) and ss_passive_fast (ss with
+res and cap at bcs). At this revision only the reference bench has been run
+there, with ``signoff sim char/crossings.toml iref --corner CORNER
+--schematic --samples 0`` on the drawn core's sizes, and the table gives its
+results. The other benches (startup, ac, pseudo_res, stab and pd) have not
+been run at the crossings, and the row stays in ``signoff/pending``.
+
+================= ========== ============
+Corner            iref (nA)  Line (%/V)
+================= ========== ============
+ss_cold_low       9.02       1.92
+ff_hot_low        10.28      2.69
+ff_passive_slow   10.34      2.67
+ss_passive_fast   9.02       1.92
+================= ========== ============
+
+These figures are from the sizes of attempt 3 (Section 4).

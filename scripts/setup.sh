@@ -14,7 +14,7 @@ if ! echo 'package require tcltest 2; exit 0' | tclsh >/dev/null 2>&1 ||
 fi
 
 # The EDA tools come with the machine; a missing one is an error, not a skip.
-for tool in xschem ngspice verilator signoff; do
+for tool in xschem ngspice verilator magic signoff; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not installed on this machine" >&2
         exit 1

@@ -29,56 +29,65 @@ under a small sequencer. It uses only sg13_lv devices, runs from 1.08 to
 The self-biased current source (sbcs) follows the symmetric topology of
 Design of an Ultra-Low-Power Current Source (Sections 3 to 5), with a
 moderate-inversion self-cascode setting the current and a weak-inversion one
-giving the PTAT voltage. The bias cell mirrors 10 nA up to the amplifier,
-makes vcm with its own buffer and biases the pseudo-resistors. The amplifier
-is a two-stage Miller OTA with Cin = 10 pF and Cf = 100 fF of cap_cmim and
-NMOS pseudo-resistors, and fast-settle switches short the pseudo-resistors
-while the channel wakes.
+giving the PTAT voltage. Its core is drawn by `layout/sbcs_core.tcl` in
+common centroid, and every channel bench simulates the extracted core. The
+bias cell mirrors 10 nA up to the amplifier through cascodes biased from the
+reference node itself, makes vcm (0.53 V at typ) with a buffer whose tail is
+boosted while fs is high, and servoes the pseudo-resistor bias vpr on a
+replica cell. The amplifier is a two-stage Miller OTA with a 140/2.8 um nMOS
+pair whose drains are cascoded from a replica of the pair, in feedback with
+Cin = 60 pF and Cf = 0.6 pF of cap_cmim. Each pseudo-resistor is four
+balanced cells of back-to-back pMOS whose gate follows the cell's midpoint,
+and fast-settle switches short them while the channel wakes.
 
 ## 2. Results
 
-The table gives each row of the specification on the schematic at the three
-corners: typ (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
-(ff, 1.32 V, 70 C). Figures come from `signoff run signoff/ecg_channel.toml`
-(the run that `make test` makes), except the stab and wake figures at typ and
-fast_hot, which that run voids as a whole because their slow_cold runs fail.
-Those come from `signoff sim signoff/ecg_channel.toml BENCH --corner CORNER
---schematic`. A dash means that the run gives no valid figure.
+The table gives each row of the specification at the three corners: typ
+(tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V,
+70 C). Every figure is from a transistor-level run of one bench at one
+corner, `signoff sim signoff/ecg_channel.toml BENCH --corner CORNER` (add
+`--samples 30` for the mismatch row). In the View column, extracted means
+that the current source core is its extracted layout and every other block
+its schematic, which is how `signoff run` simulates the channel; schematic
+means that the run added `--schematic`. A dash means that the run gives no
+figure, and a blank that the row is not judged at that corner.
 
-| Row | Limit | typ | slow_cold | fast_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| gain_10hz | 39 to 41 dB | 39.94 | - | 35.67 | ac | pending |
-| ota_gain | 58 dB min | 89.5 | - | 84.7 | ac | pending |
-| noise | 5 uVrms max | 13.9 | | | noise | pending |
-| phase_margin_amp | 45 deg min | 90.1 | - | 89.5 | stab | pending |
-| phase_margin_settle | 45 deg min | 65.0 | - | 81.1 | stab | pending |
-| iref | 7 to 14 nA | 9.68 | 8.85 | 11.77 | iref | met |
-| iref_line | 5 %/V max | 2.57 | 2.79 | 4.49 | iref | met on the schematic |
-| startup | 7 to 14 nA | 9.68 | 8.85 | 11.77 | startup | met |
-| wake_iref | 2 % max | 0.0004 | - | 0.0003 | wake | pending |
-| wake_out | 20 mV max | 21.3 | - | 9.4 | wake | pending |
-| pd_current | 50 nA max | | | 36.0 | pd | met |
-| active_power | 4.5 uW max | 2.85 | | | power | met |
-| function_typ | 39 to 41 dB | 40.04 | | | channel | met |
-| function | 39 to 41 dB | 40.04 | 39.62 | 39.72 | channel | met |
-| iref_mismatch (stretch) | 4 % max | 5.2 | | | iref | missed |
+| Row | Limit | typ | slow_cold | fast_hot | Bench | View | Status |
+|---|---|---|---|---|---|---|---|
+| gain_10hz | 39 to 41 dB | 39.99 | - | 39.87 | ac | schematic | pending (slow_cold) |
+| ota_gain | 58 dB min | 99.9 | - | 86.7 | ac | schematic | pending (slow_cold) |
+| noise | 5 uVrms max | 5.23 | | | noise | extracted | missed |
+| phase_margin_amp | 45 deg min | 89.97 | - | 89.97 | stab | schematic | pending (slow_cold) |
+| phase_margin_settle | 45 deg min | 57.64 | - | 57.07 | stab | schematic | pending (slow_cold) |
+| iref | 7 to 14 nA | 9.76 | 9.23 | 10.16 | iref | extracted | met |
+| iref_line | 5 %/V max | 1.34 | 1.45 | 2.05 | iref | extracted | met |
+| startup | 7 to 14 nA | 9.76 | 7.65 | 10.16 | startup | extracted | met |
+| iref_mismatch (stretch) | 4 % max | 3.16 | | | iref | extracted | met |
+| wake_iref | 2 % max | 0.0011 | WAKE_SC_I | WAKE_FH_I | wake | extracted | WAKE_I_STATUS |
+| wake_out | 20 mV max | 32.3 | WAKE_SC_O | WAKE_FH_O | wake | extracted | missed |
+| pd_current | 50 nA max | | | 47.7 | pd | extracted | met |
+| active_power | 4.5 uW max | 2.68 | | | power | extracted | met |
+| function_typ | 39 to 41 dB | 39.96 | | | channel | extracted | met |
+| function | 39 to 41 dB | 39.96 | CH_SC | CH_FH | channel | extracted | CH_STATUS |
 
-The figures behind the design-review rows come from the same runs. The input
-nodes take 227 fA at typ and 197 fA at fast_hot, all but a few femtoamperes of
-it gate current of the input pair, against a budget of 2 and 20 fA. The
-high-pass corner is 1.3 Hz at typ and 13 Hz at fast_hot. vcm is 0.36 V at typ
-and 0.30 V at fast_hot. In power-down at fast_hot the current source draws
-0.8 nA, the bias cell 19.2 nA, the amplifier 10.8 nA and the shifters with the
-clamp gates they drive 5.2 nA. The sequencer raises fs 57 us, lowers it
-301 us and raises ready 484 us after pd falls.
+The figures behind the design-review rows come from the same ac runs. Each
+input loses 425 fA at typ and 770 fA at fast_hot, almost all of it gate
+current of the pair, and the two inputs differ by 0.3 and 7.7 fA against a
+chain zero-bias current I0 of 81 and 208 fA. The high-pass corner is 0.53 Hz
+at typ and 1.68 Hz at fast_hot. vcm is 0.529 V at typ and 0.533 V at
+fast_hot, and under a full-scale input at typ the output swings from
+0.225 to 0.822 V. The sequencer raises fs 57 us, lowers it 301 us and raises
+ready 484 us after pd falls. On the core alone, `signoff run
+signoff/sbcs_core.toml` judges DRC, LVS and the core's own reference row on
+the extracted layout.
 
-At slow_cold the awake operating point of the whole channel does not converge,
-so ac and stab give no valid figure there and the wake bench stops on its DC
-reference. The transient benches (channel, startup, and the wake transient)
-run at slow_cold. Every row that is not met at every corner stands in
-`signoff/pending` with its reason. Only `signoff run` decides whether the
-channel is signed off, and only its last line SIGNOFF PASS means signed off.
-This revision ends in SIGNOFF OPEN.
+At slow_cold Newton's method does not reach the awake operating point of
+the balanced pseudo-resistors from the typical nodeset, and the ac and stab
+benches refuse ngspice's transient fallback, so they give no figure there.
+Every row that is not met at every corner stands in `signoff/pending` with
+its reason. Only `signoff run` decides whether the channel is signed off,
+and only its last line SIGNOFF PASS means signed off. This revision ends in
+SIGNOFF OPEN.
 
 ## 3. Ports
 
@@ -112,13 +121,14 @@ make test
 
 `make main` runs both benches even when one misses a row, and then exits
 with an error. At this revision it does so, because the wake bench misses
-the output-error row at typ (21.3 mV against 20 mV, listed in
-`signoff/pending`); the channel bench meets its row at 40.04 dB.
+the output-error row at typ (32.3 mV against 20 mV, listed in
+`signoff/pending`); the channel bench meets its row at 39.96 dB.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command, whose last line is SIGNOFF PASS only when everything is signed
 off), xschem, ngspice with its Verilator co-simulation script `vlnggen`,
-Verilator and tclsh with tcllib. `scripts/setup.sh` installs tclsh, tcllib
+Verilator, Magic with the kit's set-up for the drawn core, and tclsh with
+tcllib. `scripts/setup.sh` installs tclsh, tcllib
 and make from Debian where they are missing, and stops with an error if
 another tool is absent.
 
@@ -130,9 +140,10 @@ another tool is absent.
 | spice | levels above them: amp, ecg_channel |
 | rtl | the wake-up sequencer and its co-simulation wrapper |
 | sizing | the Tcl sizing package for the current source |
+| layout | the Magic Tcl script that draws the current source core |
 | benches | ngspice testbenches, one per bench of `signoff/ecg_channel.toml` |
-| char | characterisation decks for the kit's devices |
+| char | characterisation decks for the kit's devices, and the settled-wake dump behind the nodesets |
 | scripts | the channel sine fit, the capacitor schematic generator, set-up |
 | tests | tcltest suites, their cases, and planted faults |
 | doc | design notes and the design review |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations of the channel and of the drawn core, their locked limits and the pending list |
