@@ -63,20 +63,21 @@ figure, and a blank that the row is not judged at that corner.
 | iref_line | 5 %/V max | 1.34 | 1.45 | 2.05 | iref | extracted | met |
 | startup | 7 to 14 nA | 9.76 | 7.65 | 10.16 | startup | extracted | met |
 | iref_mismatch (stretch) | 4 % max | 3.16 | | | iref | extracted | met |
-| wake_iref | 2 % max | 0.0011 | WAKE_SC_I | WAKE_FH_I | wake | extracted | WAKE_I_STATUS |
-| wake_out | 20 mV max | 32.3 | WAKE_SC_O | WAKE_FH_O | wake | extracted | missed |
+| wake_iref | 2 % max | 0.0011 | - | 0.0029 | wake | extracted | pending (slow_cold) |
+| wake_out | 20 mV max | 32.3 | - | 30.3 | wake | extracted | missed |
 | pd_current | 50 nA max | | | 47.7 | pd | extracted | met |
 | active_power | 4.5 uW max | 2.68 | | | power | extracted | met |
 | function_typ | 39 to 41 dB | 39.96 | | | channel | extracted | met |
-| function | 39 to 41 dB | 39.96 | CH_SC | CH_FH | channel | extracted | CH_STATUS |
+| function | 39 to 41 dB | 39.96 | 39.95 | 39.92 | channel | extracted | met |
 
 The figures behind the design-review rows come from the same ac runs. Each
 input loses 425 fA at typ and 770 fA at fast_hot, almost all of it gate
 current of the pair, and the two inputs differ by 0.3 and 7.7 fA against a
 chain zero-bias current I0 of 81 and 208 fA. The high-pass corner is 0.53 Hz
 at typ and 1.68 Hz at fast_hot. vcm is 0.529 V at typ and 0.533 V at
-fast_hot, and under a full-scale input at typ the output swings from
-0.225 to 0.822 V. The sequencer raises fs 57 us, lowers it 301 us and raises
+fast_hot, and under a full-scale input (+/-3 mV) the output swings from
+0.225 to 0.822 V at typ and from 0.207 to 0.812 V at slow_cold, where the
+supply is 1.08 V. The sequencer raises fs 57 us, lowers it 301 us and raises
 ready 484 us after pd falls. On the core alone, `signoff run
 signoff/sbcs_core.toml` judges DRC, LVS and the core's own reference row on
 the extracted layout.
