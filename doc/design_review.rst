@@ -353,3 +353,89 @@ table below gives each finding with the change it brought.
      - minor
      - Figures corrected
      - none
+
+5. Outcome at this revision
+===========================
+
+The table below gives where each finding of Sections 3 and 4 stands, with
+the run that shows it. Runs are ``signoff sim signoff/ecg_channel.toml
+BENCH --corner CORNER`` on the extracted current source core unless marked
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - ID
+     - Outcome
+     - Run
+   * - B1
+     - The cascodes are biased from the reference node and vcm has no loop
+       that can rest at zero. vbp and vbpc settle in 79 to 110 us, but vcm
+       takes 153 to 203 us and vpr 156 to 259 us against 150 us (open)
+     - ``startup`` at the three corners
+   * - B2
+     - The fit refuses a railed, offset or distorted output. The channel
+       gives 39.96, 39.95 and 39.92 dB with residuals under 1 %
+     - ``channel`` at the three corners; ``tests/sinefit.test``
+   * - B3
+     - 2.68 uW after ready with the output 2.2 mV from vcm
+     - ``power`` at typ
+   * - B4
+     - The replica carries 122 pA at typ and 313 pA at fast_hot, 95 and 29
+       times the gate current on its node, and nothing is drawn from vcm
+     - ``ac`` at typ and fast_hot (schematic)
+   * - B5
+     - 5.23 uVrms at typ (five attempts in the design notes), corner 0.53
+       and 1.68 Hz, gain at 10 Hz 39.99 and 39.87 dB (open for noise)
+     - ``noise`` at typ; ``ac`` at typ and fast_hot (schematic)
+   * - B6
+     - Direct convergence at typ and fast_hot in ac, stab and noise. At
+       slow_cold Newton's method does not reach the awake point and the
+       benches give no figure (open)
+     - ``ac`` and ``stab`` at slow_cold (schematic)
+   * - B7
+     - One cap_cmim per capacitor, or eight 7.5 pF devices where the kit's
+       size range stops at 8 pF
+     - ``ac`` at typ
+   * - B8
+     - 1.34, 1.45 and 2.05 %/V on the extracted core
+     - ``iref`` at the three corners
+   * - B9
+     - The pseudo-resistor was redrawn, and its comments with it
+     - none, read at the next review
+   * - B10
+     - The mirror diode runs at i_f near 3 (0.113 V of VGS at fast_hot) and
+       the cascode XMPC0 has 161 mV of VSD
+     - ``startup`` at fast_hot (schematic)
+   * - C1
+     - I0 81 and 208 fA against imbalances of 0.3 and 7.7 fA, and the net
+       current leaves both inputs
+     - ``ac`` at typ and fast_hot (schematic)
+   * - C2
+     - Drains 21 and 30 mV above the gates at typ and fast_hot; mirror
+       output 0.27 V of VSD at fast_hot
+     - ``ac`` at typ and fast_hot (schematic)
+   * - C3
+     - The buffer's tail is boosted by about 1 uA while fs is high, but vcm
+       still settles after 150 us (open, with B1)
+     - ``startup`` at the three corners
+   * - C4
+     - Centre shift 4.7 and 4.5 mV at typ and fast_hot, 47.5 mV at
+       slow_cold (open at slow_cold)
+     - ``pseudo_res`` at the three corners (schematic)
+   * - C5
+     - Settle-loop unity gain 32.8 and 30.3 kHz, margins 57.6 and 57.1
+       degrees at typ and fast_hot
+     - ``stab`` at typ and fast_hot (schematic)
+   * - C7
+     - Noise breakdown recorded for every attempt
+     - ``noise`` at typ
+   * - C8
+     - vpr is clamped in power-down and has an anti-windup device, but
+       settles in 156 to 259 us (open, with B1)
+     - ``startup`` at the three corners
+   * - C9
+     - The wake and channel benches take 13 to 20 minutes at one corner on a
+       loaded machine (open)
+     - wall time of ``.ci/run``
