@@ -35,9 +35,10 @@ vpdd  pdd   0 pwl(0 0 {tramp} {pd0*vddd} {tpd1} {pd0*vddd} {tpd1 + 20n} {pd1*vdd
 +                 {tpd2} {pd1*vddd} {tpd2 + 20n} 0)
 rpd   pdd   pd  1k
 
-* pin and wire load on pd; with 100 fF the release edge stalled ngspice
-* (timestep too small on pd) on the extracted core at fast_hot
-cpd   pd    0   1p
+* Pin and wire load on pd. With 100 fF the release edge stalled ngspice
+* (timestep too small on pd) on the extracted core at fast_hot, and with 1 pF
+* the 10 ms ramp stalled at slow_cold unless its steps stay under 1 us.
+cpd   pd    0   300f
 vfsd  fsd   0 pwl(0 0 {fa} 0 {fa + 20n} {fs1*vddd} {fb} {fs1*vddd} {fb + 20n} 0
 +                 {trel + 61u} 0 {trel + 61.02u} {vddd} {trel + 305u} {vddd} {trel + 305.02u} 0)
 rfs   fsd   fs  1k
@@ -84,7 +85,7 @@ set list_fs1 = ( 0 0 0 1 )
 set list_fa = ( 5m 0.5u 100u 62u )
 set list_fb = ( 6m 0.7u 150u 306u )
 set list_tstop = ( 11.2m 1.2m 1.4m 2.2m )
-set list_tmax = ( 2u 1u 1u 1u )
+set list_tmax = ( 1u 1u 1u 1u )
 
 let worst_iref_na = 10
 let worst_iref_ratio = 0

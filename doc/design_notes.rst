@@ -393,6 +393,14 @@ Operating point of the redesigned channel.
   own outputs, in PSP's frame (drain at the higher node of an nMOS), and the
   three parts then add up to 7 to 12 fA at typ and fast_hot.
 
+Start-up bench stalls on pin edges.
+  On the extracted core the start-up bench stopped with a timestep too
+  small on pd at the release edge at fast_hot with 100 fF on pd. With 1 pF
+  the same bench stopped on fs at typ and on the level shifter's input at
+  slow_cold during the 10 ms ramp, and the sign-off run of commit 6f018f9
+  failed the startup row there. 300 fF on pd with steps under 1 us in the
+  10 ms ramp case runs at all three corners (9.76, 9.23 and 10.16 nA).
+
 Channel fit took 12 minutes.
   The waveform reader copied a column list on every sample (``linsert`` on a
   shared list), which is quadratic in the record length. It appends into an

@@ -372,7 +372,7 @@ schematic.
    * - B1
      - The cascodes are biased from the reference node and vcm has no loop
        that can rest at zero. vbp and vbpc settle in 79 to 110 us, but vcm
-       takes 153 to 203 us and vpr 156 to 259 us against 150 us (open)
+       takes 165 to 203 us and vpr 156 to 259 us against 150 us (open)
      - ``startup`` at the three corners
    * - B2
      - The fit refuses a railed, offset or distorted output. The channel

@@ -61,7 +61,7 @@ figure, and a blank that the row is not judged at that corner.
 | phase_margin_settle | 45 deg min | 57.64 | - | 57.07 | stab | schematic | pending (slow_cold) |
 | iref | 7 to 14 nA | 9.76 | 9.23 | 10.16 | iref | extracted | met |
 | iref_line | 5 %/V max | 1.34 | 1.45 | 2.05 | iref | extracted | met |
-| startup | 7 to 14 nA | 9.76 | 7.65 | 10.16 | startup | extracted | met |
+| startup | 7 to 14 nA | 9.76 | 9.23 | 10.16 | startup | extracted | met |
 | iref_mismatch (stretch) | 4 % max | 3.16 | | | iref | extracted | met |
 | wake_iref | 2 % max | 0.0011 | - | 0.0029 | wake | extracted | pending (slow_cold) |
 | wake_out | 20 mV max | 32.3 | - | 30.3 | wake | extracted | missed |
