@@ -129,11 +129,12 @@ crossings: all
 tcltest:
 	$(TCLSH) tests/all.tcl
 
+# every configuration runs, so that each shows its rows, before any failure counts
 signoff:
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 test: setup
 	$(MAKE) all
