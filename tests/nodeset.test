@@ -43,14 +43,20 @@ test bad-rule {a rule without a target fails} -body {
     generate [file join $cases op_dump_small.log] out=
 } -returnCodes error -match glob -result {*bad rule*}
 
+# Small ASCII raw files, written here at run time: a whole two-point record
+# and the same cut off inside its first point
+set raw_header "Title: * settle case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\n\t2\tv(xdut.xamp.inp)\tvoltage\n\t3\ti(vdda)\tcurrent\nValues:\n"
+set raw_small [makeFile "${raw_header} 0\t1.0e-03\n\t5.000e-01\n\t4.000e-01\n\t-1.0e-06\n\n 1\t2.0e-03\n\t5.277e-01\n\t5.271e-01\n\t-2.0e-06\n" settle_small.raw]
+set raw_short [makeFile "${raw_header} 0\t1.0e-03\n\t5.000e-01\n" settle_short.raw]
+
 test raw-last-point {a transient raw file gives its last point} -body {
-    set text [generate [file join $cases settle_small.raw]]
+    set text [generate $raw_small]
     list [regexp {v\(out\)=0\.5277} $text] [regexp {v\(xdut\.xamp\.inp\)=0\.5271} $text] \
          [regexp {vdda|time} $text]
 } -result {1 1 0}
 
 test raw-short {a raw file cut off inside its last point fails} -body {
-    generate [file join $cases settle_short.raw]
+    generate $raw_short
 } -returnCodes error -match glob -result {*not a complete*}
 
 set failures $tcltest::numTests(Failed)
