@@ -51,8 +51,9 @@ xen   sn eln electrode
 cload out 0 2p
 
 * The input nodes sit on teraohms, where Newton's method alone often fails.
-* It converges from the typical operating point of the amplifier.
-.include stab_typ.nodeset
+* It converges from the settled state of the whole channel at the same
+* corner (make nodeset).
+.include stab.nodeset
 
 * Femtoampere input currents need a tight absolute tolerance.
 .options itl1=100000 abstol=1e-16

@@ -25,12 +25,10 @@
 
 vdda  vdda 0 pwl(0 0 10u {vdd})
 vddd  vddd 0 pwl(0 0 10u {vddd})
-vclk  clkd 0 pulse(0 {vddd} 7.63u 20n 20n 15.239u 30.518u)
-rclk  clkd clk 1k
 vpdd  pdd  0 pwl(0 0 10u {vddd} {release} {vddd} {release + 20n} 0)
 rpd   pdd  pd 1k
 
-xseq  pd clk fs ready vddd 0 seq_harness
+xseq  pd fs ready vddd 0 seq_harness
 
 vsp   sp 0 dc {bench_cm + offset/2}
 vsn   sn 0 dc {bench_cm - offset/2}

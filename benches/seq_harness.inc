@@ -2,18 +2,35 @@
 * seq_harness.inc  Co-simulated wake-up sequencer with kit output buffers
 * ==============================================================================
 
-.subckt seq_harness pd clk fs ready vddd vss
+.subckt seq_harness pd fs ready vddd vss
 
-* Pad loads
-* Estimated input pins of the synthesised sequencer plus their route.
+* Pad load
+* Estimated input pin of the synthesised sequencer plus its route.
 xcpd  pd  vss cparasitic C=5f
-xcclk clk vss cparasitic C=5f
+
+* 32.768 kHz clock
+* An event-driven ring: a latch (ic 0) and an inverter whose delay makes up
+* the half period, 15.2588 us with the latch's 2 ns. Drawn as an analog
+* pulse through a threshold bridge, each clock edge set two breakpoints 20 ns
+* apart, after which ngspice restarted from picosecond steps: 24 time points
+* an edge, 5 in 6 of the wake bench's points. Events of a digital node set no
+* analog breakpoint. The latch opens 0.5 us into a run, so that the ring
+* rests at DC; the clock reaches the sequencer only, as in the macro, whose
+* clock pin drives no analog node.
+vclk_on  clk_on vss pwl(0 0 1u 1)
+aclk_on  [%vd(clk_on vss)] [clk_en] seq_start
+.model seq_start adc_bridge in_low=0.45 in_high=0.55
+aclk_hold clk_half clk_en null null clk_d clk_nd seq_clk_latch
+.model seq_clk_latch d_dlatch(data_delay=1n enable_delay=1n set_delay=1n
++ reset_delay=1n ic=0 rise_delay=1n fall_delay=1n)
+aclk_inv  clk_d clk_half seq_clk_half
+.model seq_clk_half d_inverter(rise_delay=15.2568u fall_delay=15.2568u)
 
 * Input thresholds
 * 0.45 V and 0.65 V sit inside the input switching range of a kit gate for
 * vddd from 1.08 V to 1.32 V. Between them the bridge gives an unknown, which
-* the Verilator model ignores, so each pad edge makes exactly one event.
-aseq_in [%vd(pd vss) %vd(clk vss)] [pd_d clk_d] seq_threshold
+* the Verilator model ignores, so each pd edge makes exactly one event.
+aseq_in [%vd(pd vss)] [pd_d] seq_threshold
 .model seq_threshold adc_bridge in_low=0.45 in_high=0.65
 + rise_delay=1p fall_delay=1p
 

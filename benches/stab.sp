@@ -55,8 +55,9 @@ xen   sn eln electrode
 cload out 0 2p
 
 * The input nodes sit on teraohms, where Newton's method alone often fails.
-* It converges from the typical operating point of the whole channel.
-.include stab_typ.nodeset
+* It converges from the settled state of the whole channel at the same
+* corner (make nodeset).
+.include stab.nodeset
 
 * Femtoampere input currents need a tight absolute tolerance.
 .options itl1=100000 abstol=1e-16
@@ -120,7 +121,12 @@ alter ivref ac = 0
 * conducting switch's current in its own source-drain frame, so the input
 * currents do not add up from the device outputs. The state is checked
 * instead by each input sitting on the node that its switch ties it to.
+* From the amplifying nodeset Newton's method alone wanders for its whole
+* 100000 steps (130 s a point) before gmin stepping reaches this state; 300
+* steps hand over to gmin stepping at once, which lands on the same point
+* (to 1 uV at typ) in under 2 s. Each ac analysis below repeats the point.
 alter vfs dc = $vdd_value
+option itl1=300
 op
 let settle_ok = (abs(v(out) - v(vcm)) lt 0.02) * (abs(v(inp) - v(vcm)) lt 0.005) * (abs(v(inn) - v(out)) lt 0.005)
 set settle_ok = "$&settle_ok"

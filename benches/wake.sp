@@ -20,19 +20,17 @@
 .param release=0.5m
 
 * ------------------------------------------------------------------------------
-* Supplies, clock and pd, through 1 kOhm with 20 ns edges
+* Supplies and pd, through 1 kOhm with 20 ns edges; the clock is in the harness
 * ------------------------------------------------------------------------------
 
 * With awake = 1 every source starts at its awake value, which the operating
 * point takes; the transient runs with awake = 0 and starts from nothing.
 vdda  vdda 0 pwl(0 {awake*vdd} 10u {vdd})
 vddd  vddd 0 pwl(0 {awake*vddd} 10u {vddd})
-vclk  clkd 0 pulse(0 {vddd} 7.63u 20n 20n 15.239u 30.518u)
-rclk  clkd clk 1k
 vpdd  pdd  0 pwl(0 0 10u {(1-awake)*vddd} {release} {(1-awake)*vddd} {release + 20n} 0)
 rpd   pdd  pd 1k
 
-xseq  pd clk fs ready vddd 0 seq_harness
+xseq  pd fs ready vddd 0 seq_harness
 
 * ------------------------------------------------------------------------------
 * Electrodes: the offset is applied in sleep
@@ -52,11 +50,11 @@ xen    sn eln electrode
 xdut   vdda vddd 0 elp eln out vcm pd fs ecg_channel
 cload  out 0 2p
 
-* Starting values for the awake operating point (the typical one of the
-* whole channel), and the Newton steps that the teraohm input nodes need. The femtoampere
-* tolerance is set for the operating point only, since it would stall the
-* transient.
-.include channel_typ.nodeset
+* Starting values for the awake operating point (the settled state of the
+* whole channel at the same corner, make nodeset), and the Newton steps that
+* the teraohm input nodes need. The femtoampere tolerance is set for the
+* operating point only, since it would stall the transient.
+.include channel.nodeset
 .options itl1=100000
 
 .control
@@ -70,7 +68,7 @@ foreach sign 1 -1
   alterparam polarity = $sign
   alterparam awake = 1
   reset
-  option abstol=1e-16
+  option abstol=1e-16 itl1=100000
   op
   option abstol=1e-12
   let dc_out = v(out) - v(vcm)
@@ -94,6 +92,10 @@ foreach sign 1 -1
   alterparam awake = 0
   reset
 
+  * The transient starts from the unpowered channel, where the awake
+  * nodesets only mislead Newton's method: 300 steps hand over to gmin
+  * stepping at once (1 s, against 145 s after the full 100000).
+  option itl1=300
   save v(out) v(vcm) v(fs) v(ready) @n.xdut.xbias.xmn0.nsg13_lv_nmos[ids]
   tran 0.2u 15.6m 0 5u
 
