@@ -100,22 +100,8 @@ set num_threads=1
 
 op
 
-* Currents leaving each input, read from the devices on it: zero-volt
-* ammeters on these teraohm nodes kept Newton's method from converging. PSP
-* reports ids, igd and ijd in its own frame, whose drain is the higher node of
-* an nMOS and the lower node of a pMOS, and a pMOS with the opposite sign.
-let gate_p_fa   = 1e15 * @n.xota.xm2.nsg13_lv_nmos[ige]
-let gate_n_fa   = 1e15 * @n.xota.xm1.nsg13_lv_nmos[ige]
-let swap_sw_p = v(inp) lt v(xfast.tp)
-let swap_ch_p = v(inp) gt v(xresp.m1)
-let switch_p_fa = 1e15 * ((1 - swap_sw_p) * (@n.xfast.xms4.nsg13_lv_nmos[ids] - @n.xfast.xms4.nsg13_lv_nmos[igd] - @n.xfast.xms4.nsg13_lv_nmos[ijd]) + swap_sw_p * (-@n.xfast.xms4.nsg13_lv_nmos[ids] - @n.xfast.xms4.nsg13_lv_nmos[igs] - @n.xfast.xms4.nsg13_lv_nmos[ijs]))
-let chain_p_fa  = -1e15 * ((1 - swap_ch_p) * (@n.xresp.xma1.nsg13_lv_pmos[ids] - @n.xresp.xma1.nsg13_lv_pmos[igd] - @n.xresp.xma1.nsg13_lv_pmos[ijd]) + swap_ch_p * (-@n.xresp.xma1.nsg13_lv_pmos[ids] - @n.xresp.xma1.nsg13_lv_pmos[igs] - @n.xresp.xma1.nsg13_lv_pmos[ijs]))
-let swap_sw_n = v(inn) lt v(xfast.tn)
-let swap_ch_n = v(inn) gt v(xresn.m1)
-let switch_n_fa = 1e15 * ((1 - swap_sw_n) * (@n.xfast.xms1.nsg13_lv_nmos[ids] - @n.xfast.xms1.nsg13_lv_nmos[igd] - @n.xfast.xms1.nsg13_lv_nmos[ijd]) + swap_sw_n * (-@n.xfast.xms1.nsg13_lv_nmos[ids] - @n.xfast.xms1.nsg13_lv_nmos[igs] - @n.xfast.xms1.nsg13_lv_nmos[ijs]))
-let chain_n_fa  = -1e15 * ((1 - swap_ch_n) * (@n.xresn.xma1.nsg13_lv_pmos[ids] - @n.xresn.xma1.nsg13_lv_pmos[igd] - @n.xresn.xma1.nsg13_lv_pmos[ijd]) + swap_ch_n * (-@n.xresn.xma1.nsg13_lv_pmos[ids] - @n.xresn.xma1.nsg13_lv_pmos[igs] - @n.xresn.xma1.nsg13_lv_pmos[ijs]))
-let junction_p_fa = 1e15 * ((1 - swap_ch_p) * @n.xresp.xma1.nsg13_lv_pmos[ijd] + swap_ch_p * @n.xresp.xma1.nsg13_lv_pmos[ijs])
-let junction_n_fa = 1e15 * ((1 - swap_ch_n) * @n.xresn.xma1.nsg13_lv_pmos[ijd] + swap_ch_n * @n.xresn.xma1.nsg13_lv_pmos[ijs])
+set pre = ""
+.include input_currents.inc
 let ip_fa = gate_p_fa + switch_p_fa + junction_p_fa
 let in_fa = gate_n_fa + switch_n_fa + junction_n_fa
 let i0_fa = 1e15 * v(phit) * (i(vzerolow) - i(vzerohigh)) / 2m
@@ -143,12 +129,8 @@ let sw_diff_fa = max(abs(sw_high_n_fa - sw_high_p_fa), abs(sw_low_n_fa - sw_low_
 * Is this the amplifying state?
 * ------------------------------------------------------------------------------
 
-* Capacitors carry no current at a true DC point, so the three branches of
-* each floating input must add up to zero. A transient fallback leaves the
-* input capacitors charging, and the sum then shows their current, hundreds
-* of picoamperes against a few femtoamperes of solver residual.
-let residual_p_fa = abs(gate_p_fa + switch_p_fa + chain_p_fa)
-let residual_n_fa = abs(gate_n_fa + switch_n_fa + chain_n_fa)
+* The branches of each floating input add up to zero only at a true DC
+* point (input_currents.inc).
 let dc_ok = (residual_p_fa lt 50) * (residual_n_fa lt 50)
 let out_ok = (abs(out_vcm_mv) lt 100) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
 let servo_ok = replica_pa gt 10 * replica_gate_pa

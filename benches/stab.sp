@@ -75,17 +75,8 @@ set num_threads=1
 * fallback leaves hundreds of picoamperes.
 op
 set vdd_value = "$&v(vdda)"
-let gate_p_fa = 1e15 * @n.xota.xm2.nsg13_lv_nmos[ige]
-let gate_n_fa = 1e15 * @n.xota.xm1.nsg13_lv_nmos[ige]
-let swap_sw_p = v(inp) lt v(xfast.tp)
-let swap_ch_p = v(inp) gt v(xresp.m1)
-let switch_p_fa = 1e15 * ((1 - swap_sw_p) * (@n.xfast.xms4.nsg13_lv_nmos[ids] - @n.xfast.xms4.nsg13_lv_nmos[igd] - @n.xfast.xms4.nsg13_lv_nmos[ijd]) + swap_sw_p * (-@n.xfast.xms4.nsg13_lv_nmos[ids] - @n.xfast.xms4.nsg13_lv_nmos[igs] - @n.xfast.xms4.nsg13_lv_nmos[ijs]))
-let chain_p_fa  = -1e15 * ((1 - swap_ch_p) * (@n.xresp.xma1.nsg13_lv_pmos[ids] - @n.xresp.xma1.nsg13_lv_pmos[igd] - @n.xresp.xma1.nsg13_lv_pmos[ijd]) + swap_ch_p * (-@n.xresp.xma1.nsg13_lv_pmos[ids] - @n.xresp.xma1.nsg13_lv_pmos[igs] - @n.xresp.xma1.nsg13_lv_pmos[ijs]))
-let swap_sw_n = v(inn) lt v(xfast.tn)
-let swap_ch_n = v(inn) gt v(xresn.m1)
-let switch_n_fa = 1e15 * ((1 - swap_sw_n) * (@n.xfast.xms1.nsg13_lv_nmos[ids] - @n.xfast.xms1.nsg13_lv_nmos[igd] - @n.xfast.xms1.nsg13_lv_nmos[ijd]) + swap_sw_n * (-@n.xfast.xms1.nsg13_lv_nmos[ids] - @n.xfast.xms1.nsg13_lv_nmos[igs] - @n.xfast.xms1.nsg13_lv_nmos[ijs]))
-let chain_n_fa  = -1e15 * ((1 - swap_ch_n) * (@n.xresn.xma1.nsg13_lv_pmos[ids] - @n.xresn.xma1.nsg13_lv_pmos[igd] - @n.xresn.xma1.nsg13_lv_pmos[ijd]) + swap_ch_n * (-@n.xresn.xma1.nsg13_lv_pmos[ids] - @n.xresn.xma1.nsg13_lv_pmos[igs] - @n.xresn.xma1.nsg13_lv_pmos[ijs]))
-let residual_fa = max(abs(gate_p_fa + switch_p_fa + chain_p_fa), abs(gate_n_fa + switch_n_fa + chain_n_fa))
+set pre = ""
+.include input_currents.inc
 let amp_ok = (residual_fa lt 50) * (abs(v(out) - v(vcm)) lt 0.1) * (v(out) gt 0.1) * (v(out) lt v(vdda) - 0.1)
 set amp_ok = "$&amp_ok"
 echo "amplifying state: residual $&residual_fa fA, out $&v(out), vcm $&v(vcm), valid $amp_ok"

@@ -74,17 +74,8 @@ foreach sign 1 -1
   let dc_out = v(out) - v(vcm)
   set dc_value = "$&dc_out"
   * a true DC point: the currents on each floating input add up to zero
-  let gate_p_fa = 1e15 * @n.xdut.xamp.xota.xm2.nsg13_lv_nmos[ige]
-  let gate_n_fa = 1e15 * @n.xdut.xamp.xota.xm1.nsg13_lv_nmos[ige]
-  let swap_sw_p = v(xdut.xamp.inp) lt v(xdut.xamp.xfast.tp)
-  let swap_ch_p = v(xdut.xamp.inp) gt v(xdut.xamp.xresp.m1)
-  let switch_p_fa = 1e15 * ((1 - swap_sw_p) * (@n.xdut.xamp.xfast.xms4.nsg13_lv_nmos[ids] - @n.xdut.xamp.xfast.xms4.nsg13_lv_nmos[igd] - @n.xdut.xamp.xfast.xms4.nsg13_lv_nmos[ijd]) + swap_sw_p * (-@n.xdut.xamp.xfast.xms4.nsg13_lv_nmos[ids] - @n.xdut.xamp.xfast.xms4.nsg13_lv_nmos[igs] - @n.xdut.xamp.xfast.xms4.nsg13_lv_nmos[ijs]))
-  let chain_p_fa = -1e15 * ((1 - swap_ch_p) * (@n.xdut.xamp.xresp.xma1.nsg13_lv_pmos[ids] - @n.xdut.xamp.xresp.xma1.nsg13_lv_pmos[igd] - @n.xdut.xamp.xresp.xma1.nsg13_lv_pmos[ijd]) + swap_ch_p * (-@n.xdut.xamp.xresp.xma1.nsg13_lv_pmos[ids] - @n.xdut.xamp.xresp.xma1.nsg13_lv_pmos[igs] - @n.xdut.xamp.xresp.xma1.nsg13_lv_pmos[ijs]))
-  let swap_sw_n = v(xdut.xamp.inn) lt v(xdut.xamp.xfast.tn)
-  let swap_ch_n = v(xdut.xamp.inn) gt v(xdut.xamp.xresn.m1)
-  let switch_n_fa = 1e15 * ((1 - swap_sw_n) * (@n.xdut.xamp.xfast.xms1.nsg13_lv_nmos[ids] - @n.xdut.xamp.xfast.xms1.nsg13_lv_nmos[igd] - @n.xdut.xamp.xfast.xms1.nsg13_lv_nmos[ijd]) + swap_sw_n * (-@n.xdut.xamp.xfast.xms1.nsg13_lv_nmos[ids] - @n.xdut.xamp.xfast.xms1.nsg13_lv_nmos[igs] - @n.xdut.xamp.xfast.xms1.nsg13_lv_nmos[ijs]))
-  let chain_n_fa = -1e15 * ((1 - swap_ch_n) * (@n.xdut.xamp.xresn.xma1.nsg13_lv_pmos[ids] - @n.xdut.xamp.xresn.xma1.nsg13_lv_pmos[igd] - @n.xdut.xamp.xresn.xma1.nsg13_lv_pmos[ijd]) + swap_ch_n * (-@n.xdut.xamp.xresn.xma1.nsg13_lv_pmos[ids] - @n.xdut.xamp.xresn.xma1.nsg13_lv_pmos[igs] - @n.xdut.xamp.xresn.xma1.nsg13_lv_pmos[ijs]))
-  let residual_fa = max(abs(gate_p_fa + switch_p_fa + chain_p_fa), abs(gate_n_fa + switch_n_fa + chain_n_fa))
+  set pre = "xdut.xamp."
+.include input_currents.inc
   set residual_$sign = "$&residual_fa"
   let residual_ok = residual_fa lt 50
   set residual_ok_now = "$&residual_ok"
