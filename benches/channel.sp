@@ -24,7 +24,8 @@ vddd  vddd 0 pwl(0 0 10u {vddd})
 vpdd  pdd  0 pwl(0 0 10u {vddd} {release} {vddd} {release + 20n} 0)
 rpd   pdd  pd 1k
 
-xseq  pd fs ready vddd 0 seq_harness
+xclk  clk 0 seq_clock_ring
+xseq  pd clk fs ready vddd 0 seq_harness
 
 * 1 mVpp differential at 40 Hz from 15 ms, on the 300 mV electrode offset,
 * then full scale (+/-3 mV) for one period from 65 ms, in phase with it

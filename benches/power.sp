@@ -28,7 +28,8 @@ vddd  vddd 0 pwl(0 0 10u {vddd})
 vpdd  pdd  0 pwl(0 0 10u {vddd} {release} {vddd} {release + 20n} 0)
 rpd   pdd  pd 1k
 
-xseq  pd fs ready vddd 0 seq_harness
+xclk  clk 0 seq_clock_ring
+xseq  pd clk fs ready vddd 0 seq_harness
 
 vsp   sp 0 dc {bench_cm + offset/2}
 vsn   sn 0 dc {bench_cm - offset/2}

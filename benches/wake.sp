@@ -20,7 +20,7 @@
 .param release=0.5m
 
 * ------------------------------------------------------------------------------
-* Supplies and pd, through 1 kOhm with 20 ns edges; the clock is in the harness
+* Supplies and pd, through 1 kOhm with 20 ns edges, and the clock on its pad
 * ------------------------------------------------------------------------------
 
 * With awake = 1 every source starts at its awake value, which the operating
@@ -30,7 +30,8 @@ vddd  vddd 0 pwl(0 {awake*vddd} 10u {vddd})
 vpdd  pdd  0 pwl(0 0 10u {(1-awake)*vddd} {release} {(1-awake)*vddd} {release + 20n} 0)
 rpd   pdd  pd 1k
 
-xseq  pd fs ready vddd 0 seq_harness
+xclk  clk vddd 0 seq_clock_pad
+xseq  pd clk fs ready vddd 0 seq_harness
 
 * ------------------------------------------------------------------------------
 * Electrodes: the offset is applied in sleep
