@@ -65,6 +65,10 @@ let at_wake = release_s + 500u
 let at_settled = release_s + 15m
 
 foreach sign 1 -1
+  * no figure unless every step below completes
+  let working = 0
+  set finished_now = 0
+
   * amplifier DC operating point, awake with fs low and the offset applied
   alterparam polarity = $sign
   alterparam awake = 1
@@ -90,6 +94,8 @@ foreach sign 1 -1
   option itl1=300
   save v(out) v(vcm) v(fs) v(ready) @n.xdut.xbias.xmn0.nsg13_lv_nmos[ids]
   tran 0.2u 15.6m 0 5u
+  let finished = time[length(time) - 1] ge at_settled
+  set finished_now = "$&finished"
 
   let vo = v(out) - v(vcm)
   let iref = @n.xdut.xbias.xmn0.nsg13_lv_nmos[ids]
@@ -123,7 +129,7 @@ foreach sign 1 -1
   let working = (abs(out_settled) lt 0.05) * (vcm_settled gt 0.4) * (vcm_settled lt 0.7)
   let working = working * (iref_settled gt 5n) * (iref_settled lt 20n)
   let working = working * (fs_fall gt fs_rise) * (ready_rise gt fs_fall)
-  let working = working * $residual_ok_now
+  let working = working * $residual_ok_now * $finished_now
   set working_$sign = "$&working"
   set vcm_settled_$sign = "$&vcm_settled"
   set out_settled_$sign = "$&out_settled"

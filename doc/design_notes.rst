@@ -291,14 +291,22 @@ Servo out of regulation at fast_hot.
   current at zero VDS then exceeds the gate current. With 720 replica fingers the corner fell further at fast_hot, but the
   typical operating point stopped converging, so 180 fingers were kept.
 
-Operating point at slow_cold (open).
-  The awake operating point of the whole channel does not converge at
+Operating point at slow_cold.
+  The awake operating point of the whole channel did not converge at
   slow_cold in ``ac`` and ``stab``. With the first bias cell the servo was
   out of regulation there. With the redesigned cell and the balanced
-  chains Newton's method runs until the bench's 15 minute limit from the
-  typical nodeset, while the transient benches (startup, wake, channel)
-  run at slow_cold. A nodeset of the slow corner's own settled state is
-  the next step.
+  chains Newton's method ran until the bench's 15 minute limit from the
+  typical nodeset, and then from a nodeset of the slow corner's own
+  settled state (``char/settle_dump.sp``). That state is 20 ms after
+  release, with the inputs still at vcm, while at DC the gate current
+  through the chains holds them 50 to 150 mV lower. The nodesets now come
+  from the DC point of the whole channel at each corner
+  (``char/awake_op.sp``, which starts from the settled state and
+  converges), written to seven decimals and with the fast-settle drivers
+  kept. From four decimals, or without the drivers, Newton's method still
+  failed at slow_cold within 20000 steps. Each nodeset file holds one block
+  a corner, picked by ``.if`` on the vdd parameter. ``stab`` at slow_cold
+  now gives 89.97 and 57.76 degrees, and ``ac`` 39.99 dB and 100.8 dB.
 
 3.4 Wake-up
 -----------
@@ -379,8 +387,8 @@ Operating point of the whole channel.
   series resistance sits beside the teraohm input nodes, a conductance
   range that Newton's method handles badly. The decks that need the awake
   op set ``itl1=20000`` and start from the typical operating point of the
-  whole channel, ``benches/channel_typ.nodeset``, which
-  ``scripts/gen_nodeset.tcl`` writes (``make nodeset``).
+  whole channel, then ``benches/channel_typ.nodeset``, which
+  ``scripts/gen_nodeset.tcl`` wrote (``make nodeset``).
 
 Operating point of the redesigned channel.
   With the balanced pseudo-resistor the awake operating point fell back to
@@ -411,9 +419,34 @@ Fast settle closed by an altered source.
   stability bench at a wrong operating point, and the settle loop read as
   the amplifying one with a 600 Hz crossing. Two copies of the amplifier in
   one deck, one open and one closed, did not converge at all. The bench
-  keeps one copy and the ``alter``, starts from ``benches/stab_typ.nodeset``,
+  keeps one copy and the ``alter``, starts from ``benches/stab.nodeset``,
   and voids a margin whose loop crosses unity below 10 kHz (settle) or
   100 Hz (amplifying), so a wrong operating point reads as zero margin.
+
+Stability bench took 14 minutes.
+  Each ac analysis repeats the operating point. In the fast-settle state
+  Newton's method ran its whole 100000 steps from the amplifying nodeset
+  (130 s a point) before gmin stepping found the state, five times a run.
+  The bench sets ``itl1=300`` for that state, so gmin stepping starts at
+  once and lands on the same point (to 1 uV at typ) in under 2 s. ``stab``
+  now takes 11 to 67 s at the three corners.
+
+Wake bench started from the awake nodesets.
+  The transient of the wake bench starts from the unpowered channel, where
+  the awake nodesets only mislead Newton's method: its initial point took
+  145 s for each offset polarity. ``itl1=300`` before the transient hands it
+  to gmin stepping, which takes 1 s.
+
+Clock edges set the time step.
+  The 32.768 kHz clock as an analog pulse with 20 ns edges put two
+  breakpoints on every edge, after which ngspice restarted from picosecond
+  steps: 24 time points an edge, most of the points of the wake bench and
+  5900 edges in the 90 ms channel bench (756 s at typ). An event-driven ring
+  (a latch and an inverter in ``benches/seq_harness.inc``) sets no analog
+  breakpoint, and the channel bench now takes 45 s. The wake bench with the
+  ring stopped at fast_hot with a time step too small at the sequencer's fs
+  event, which then falls inside a long analog step, so it keeps the pad
+  pulse (250 s a corner).
 
 Comparison in the control language.
   ``let x = a > b`` in an ngspice control block redirects output to a file
@@ -466,6 +499,25 @@ mirror at i_f 16 drew 0.5 nA of gate current from vbp and lowered the
 reference to 8.56 nA. M8, M9 and M4 at four times the area no longer fit in
 80 x 80 um. None of these was kept.
 
+Channel spread
+--------------
+
+The ac bench ran once with 30 fixed-seed samples at typ on the extracted
+core (``signoff sim signoff/ecg_channel.toml ac --corner typ --samples 30``,
+commit e4e5c1c). Nineteen samples gave figures: gain_10hz 39.991 dB mean,
+0.008 dB sigma, 39.975 to 40.004 dB, and the output's DC level 5 mV under
+vcm on average with 43 mV sigma, from 99 mV under to 81 mV over. Five more
+reached a true DC point (input residuals under 17 fA) with the output more
+than 100 mV from vcm, where the bench gives no figure. Five did not reach
+their operating point within the 15 minute limit and one ended in the
+transient fallback, both from the nominal nodesets. The DC spread comes from
+the chains: each input sits some 150 mV under vcm at typ, the gate current
+times a chain's resistance, and the two chains' resistances, set in weak
+inversion, differ from device to device. With vcm at 0.52 V a 100 mV offset
+still keeps the +/-0.3 V full-scale swing at least 120 mV from either rail
+at 1.08 V, but the samples beyond 100 mV are listed in
+``signoff/pending``.
+
 5. Noise
 ========
 
@@ -496,21 +548,37 @@ stretch is out of reach on this architecture (design review, finding C7).
 
 ``make crossings`` runs each block's shortest bench once at four corners of
 ``char/crossings.toml`` that the three sign-off corners leave out:
-ss_cold_low (ss, 1.08 V, 0 C), ff_hot_low (ff, 1.08 V, 70 C),
-ff_passive_slow (ff with res and cap at wcs) and ss_passive_fast (ss with
-res and cap at bcs). At this revision only the reference bench has been run
-there, with ``signoff sim char/crossings.toml iref --corner CORNER
---schematic --samples 0`` on the drawn core's sizes, and the table gives its
-results. The other benches (startup, ac, pseudo_res, stab and pd) have not
-been run at the crossings, and the row stays in ``signoff/pending``.
+ss_cold_low (ss, 1.08 V, 0 C, vddd 1.08 V), ff_hot_low (ff, 1.08 V, 70 C),
+ff_passive_slow (ff, 1.32 V, 70 C, res and cap at wcs) and ss_passive_fast
+(ss, 1.08 V, 0 C, res and cap at bcs). The run was made at commit e4e5c1c
+on the schematic of every cell, the current-source core included, and the
+table gives every result, failures too.
 
-================= ========== ============
-Corner            iref (nA)  Line (%/V)
-================= ========== ============
-ss_cold_low       9.02       1.92
-ff_hot_low        10.28      2.69
-ff_passive_slow   10.34      2.67
-ss_passive_fast   9.02       1.92
-================= ========== ============
+================= ====== ======= ===== ===== ====== ====== ======= ======
+Corner            iref   Line    Start Gain  OTA    PM amp PM set. Shift
+                  (nA)   (%/V)   (nA)  (dB)  (dB)   (deg)  (deg)   (mV)
+================= ====== ======= ===== ===== ====== ====== ======= ======
+ss_cold_low       9.23   1.45    none  39.99 100.76 89.97  57.76   50.0
+ff_hot_low        10.09  2.32    10.09 none  none   none   none    5.7
+ff_passive_slow   10.15  2.30    10.15 39.92 86.68  90.05  62.98   4.6
+ss_passive_fast   9.23   1.45    none  39.97 100.90 89.88  51.31   50.0
+================= ====== ======= ===== ===== ====== ====== ======= ======
 
-These figures are from the sizes of attempt 3 (Section 4).
+The power-down current was 0.22, 41.3, 47.7 and 0.22 nA in the same order,
+against 50 nA. The failures are listed here and in ``signoff/pending``.
+
+* ss_cold_low, startup: in the 10 ms supply ramp with pd low the reference
+  ends at 9.23 nA but the output sits at vss, because fast settle closes
+  halfway up the ramp and leaves the inputs at a low vcm. Every other case
+  meets its band.
+* ss_passive_fast, startup: in the same 10 ms ramp the schematic core ends
+  at 0.13 nA, the zero-current state. The extracted core at this corner
+  stopped on a time step too small on pd in that case, so it is not yet
+  known whether the drawn core starts there. The specification asks for pd
+  high while a supply ramps, which the other three cases meet.
+* ff_hot_low, ac and stab: Newton's method did not reach the awake point
+  (input residuals of 24 pA and 467 pA). The nodesets are picked by the
+  supply, so this corner gets the slow_cold block. No figure was given.
+* pseudo_res: the centre shift is 50 mV at both 1.08 V, 0 C corners, as at
+  slow_cold (47.5 mV on the ``pseudo_res`` bench), against 20 mV.
+
