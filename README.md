@@ -54,37 +54,37 @@ figure, and a blank that the row is not judged at that corner.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
-| gain_10hz | 39 to 41 dB | 39.99 | - | 39.87 | ac | schematic | pending (slow_cold) |
-| ota_gain | 58 dB min | 99.9 | - | 86.7 | ac | schematic | pending (slow_cold) |
-| noise | 5 uVrms max | 5.23 | | | noise | extracted | missed |
-| phase_margin_amp | 45 deg min | 89.97 | - | 89.97 | stab | schematic | pending (slow_cold) |
-| phase_margin_settle | 45 deg min | 57.64 | - | 57.07 | stab | schematic | pending (slow_cold) |
+| gain_10hz | 39 to 41 dB | 39.99 | 39.99 | 39.87 | ac | extracted | met |
+| ota_gain | 58 dB min | 99.9 | 100.8 | 86.7 | ac | extracted | met |
+| noise | 5 uVrms max | 5.25 | | | noise | extracted | missed |
+| phase_margin_amp | 45 deg min | 89.97 | 89.97 | 89.97 | stab | extracted | met |
+| phase_margin_settle | 45 deg min | 57.64 | 57.76 | 57.08 | stab | extracted | met |
 | iref | 7 to 14 nA | 9.76 | 9.23 | 10.16 | iref | extracted | met |
 | iref_line | 5 %/V max | 1.34 | 1.45 | 2.05 | iref | extracted | met |
 | startup | 7 to 14 nA | 9.76 | 9.23 | 10.16 | startup | extracted | met |
 | iref_mismatch (stretch) | 4 % max | 3.16 | | | iref | extracted | met |
-| wake_iref | 2 % max | 0.0011 | - | 0.0029 | wake | extracted | pending (slow_cold) |
-| wake_out | 20 mV max | 32.3 | - | 30.3 | wake | extracted | missed |
+| wake_iref | 2 % max | 0.0007 | 0.0002 | 0.0026 | wake | extracted | met |
+| wake_out | 20 mV max | 33.7 | 36.5 | 30.9 | wake | extracted | missed |
 | pd_current | 50 nA max | | | 47.7 | pd | extracted | met |
 | active_power | 4.5 uW max | 2.68 | | | power | extracted | met |
-| function_typ | 39 to 41 dB | 39.96 | | | channel | extracted | met |
-| function | 39 to 41 dB | 39.96 | 39.95 | 39.92 | channel | extracted | met |
+| function_typ | 39 to 41 dB | 39.95 | | | channel | extracted | met |
+| function | 39 to 41 dB | 39.95 | 39.95 | 39.92 | channel | extracted | met |
 
-The figures behind the design-review rows come from the same ac runs. Each
-input loses 425 fA at typ and 770 fA at fast_hot, almost all of it gate
-current of the pair, and the two inputs differ by 0.3 and 7.7 fA against a
-chain zero-bias current I0 of 81 and 208 fA. The high-pass corner is 0.53 Hz
-at typ and 1.68 Hz at fast_hot. vcm is 0.529 V at typ and 0.533 V at
-fast_hot, and under a full-scale input (+/-3 mV) the output swings from
-0.225 to 0.822 V at typ and from 0.207 to 0.812 V at slow_cold, where the
-supply is 1.08 V. The sequencer raises fs 57 us, lowers it 301 us and raises
-ready 484 us after pd falls. On the core alone, `signoff run
-signoff/sbcs_core.toml` judges DRC, LVS and the core's own reference row on
-the extracted layout.
+Every figure in the table is from `signoff run signoff/ecg_channel.toml` at
+commit 4a94099, which runs each bench at each corner as above and ended in
+SIGNOFF OPEN, with both planted faults caught. The figures behind the
+design-review rows come from the ac bench at the same commit (`signoff sim
+signoff/ecg_channel.toml ac --corner CORNER`). Each input loses 425 fA at
+typ, 157 fA at slow_cold and 777 fA at fast_hot, almost all of it gate
+current of the pair, and the two inputs differ by 0.3, 0.03 and 7.7 fA
+against a chain zero-bias current I0 of 82, 78 and 207 fA. The high-pass
+corner is 0.53, 0.75 and 1.68 Hz, and vcm is 0.529, 0.522 and 0.533 V. The
+channel bench shows the output under a full-scale input (+/-3 mV) swinging
+from 0.207 to 0.811 V at slow_cold, where the supply is 1.08 V. The
+sequencer raises fs 50 us, lowers it 294 us and raises ready 477 us after pd
+falls (wake at typ). On the core alone, `signoff run signoff/sbcs_core.toml`
+judges DRC, LVS and the core's own reference row on the extracted layout.
 
-At slow_cold Newton's method does not reach the awake operating point of
-the balanced pseudo-resistors from the typical nodeset, and the ac and stab
-benches refuse ngspice's transient fallback, so they give no figure there.
 Every row that is not met at every corner stands in `signoff/pending` with
 its reason. Only `signoff run` decides whether the channel is signed off,
 and only its last line SIGNOFF PASS means signed off. This revision ends in
@@ -122,8 +122,8 @@ make test
 
 `make main` runs both benches even when one misses a row, and then exits
 with an error. At this revision it does so, because the wake bench misses
-the output-error row at typ (32.3 mV against 20 mV, listed in
-`signoff/pending`); the channel bench meets its row at 39.96 dB.
+the output-error row at typ (listed in `signoff/pending`), while the channel
+bench meets its row.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command, whose last line is SIGNOFF PASS only when everything is signed
