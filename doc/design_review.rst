@@ -386,14 +386,15 @@ schematic.
        times the gate current on its node, and nothing is drawn from vcm
      - ``ac`` at typ and fast_hot (schematic)
    * - B5
-     - 5.23 uVrms at typ (five attempts in the design notes), corner 0.53
-       and 1.68 Hz, gain at 10 Hz 39.99 and 39.87 dB (open for noise)
-     - ``noise`` at typ; ``ac`` at typ and fast_hot (schematic)
+     - 5.25 uVrms at typ (five attempts in the design notes), corner 0.53,
+       0.75 and 1.68 Hz, gain at 10 Hz 39.99, 39.99 and 39.87 dB at typ,
+       slow_cold and fast_hot (open for noise)
+     - ``noise`` at typ; ``ac`` at the three corners
    * - B6
-     - Direct convergence at typ and fast_hot in ac, stab and noise. At
-       slow_cold Newton's method does not reach the awake point and the
-       benches give no figure (open)
-     - ``ac`` and ``stab`` at slow_cold (schematic)
+     - Direct convergence at typ, slow_cold and fast_hot in ac, stab, noise
+       and wake, from nodesets of the whole channel's DC point at each
+       corner (``make nodeset``)
+     - ``signoff run signoff/ecg_channel.toml`` at commit 4a94099
    * - B7
      - One cap_cmim per capacitor, or eight 7.5 pF devices where the kit's
        size range stops at 8 pF
@@ -426,8 +427,8 @@ schematic.
      - ``pseudo_res`` at the three corners (schematic)
    * - C5
      - Settle-loop unity gain 32.8 and 30.3 kHz, margins 57.6 and 57.1
-       degrees at typ and fast_hot
-     - ``stab`` at typ and fast_hot (schematic)
+       degrees at typ and fast_hot, 57.8 degrees at slow_cold
+     - ``stab`` at the three corners
    * - C7
      - Noise breakdown recorded for every attempt
      - ``noise`` at typ
