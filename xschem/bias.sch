@@ -189,12 +189,13 @@ C {lab_pin.sym} 1580 -500 0 0 {name=l_mnsw_g lab=fs}
 C {lab_pin.sym} 1620 -470 0 0 {name=l_mnsw_s lab=nb}
 C {lab_pin.sym} 1620 -500 0 0 {name=l_mnsw_b lab=vss}
 T {boost switch, closed while fs is high} 1660 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -360 0 0 {name=MNTB l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -360 0 0 {name=MNTB l=2u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -390 0 0 {name=l_mntb_d lab=nb}
 C {lab_pin.sym} 1580 -360 0 0 {name=l_mntb_g lab=n0}
 C {lab_pin.sym} 1620 -330 0 0 {name=l_mntb_s lab=vss}
 C {lab_pin.sym} 1620 -360 0 0 {name=l_mntb_b lab=vss}
-T {boost tail, about 1 uA; ratio accuracy does not matter here} 1660 -370 0 0 0.2 0.2 {}
+T {boost tail, about 0.9 uA. At L = 2 um it runs at a third of the
+density of the long n0 diode, hence 100 times its width, not 33} 1660 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=CV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -230 0 0 {name=l_cv_t lab=vcm}
 C {lab_pin.sym} 1600 -170 0 0 {name=l_cv_b lab=vss}
