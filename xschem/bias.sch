@@ -297,11 +297,12 @@ C {lab_pin.sym} 2420 190 0 0 {name=l_mnq4_d lab=nq3}
 C {lab_pin.sym} 2380 220 0 0 {name=l_mnq4_g lab=nq}
 C {lab_pin.sym} 2420 250 0 0 {name=l_mnq4_s lab=vss}
 C {lab_pin.sym} 2420 220 0 0 {name=l_mnq4_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2400 340 0 0 {name=CK model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 340 0 0 {name=CK model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 310 0 0 {name=l_ck_t lab=nqc}
 C {lab_pin.sym} 2400 370 0 0 {name=l_ck_b lab=pdb}
-T {10 fF kick: the rising pdb lifts nqc, and through MNQC nq, near its
-final level, which 125 pA alone would reach only after 150 us at slow_cold} 2440 330 0 0 0.2 0.2 {}
+T {40 fF kick: the rising pdb lifts nqc, and through MNQC nq, above its
+final level, so the sink outpulls MRR while the reference overshoots. With
+10 fF nd stayed wound up near 0.57 V for 50 us at slow_cold} 2440 330 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -1200 0 0 {name=MNO1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -1230 0 0 {name=l_mno1_d lab=noc}
@@ -446,11 +447,12 @@ C {lab_pin.sym} 3420 -270 0 0 {name=l_mpl2_s lab=npl}
 C {lab_pin.sym} 3380 -240 0 0 {name=l_mpl2_g lab=vbp}
 C {lab_pin.sym} 3420 -210 0 0 {name=l_mpl2_d lab=vpr}
 C {lab_pin.sym} 3420 -240 0 0 {name=l_mpl2_b lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 3400 -100 0 0 {name=CC model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 -100 0 0 {name=CC model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 3400 -130 0 0 {name=l_cc_t lab=vpr}
 C {lab_pin.sym} 3400 -70 0 0 {name=l_cc_b lab=nd}
-T {30 fF Miller capacitor: loop crossover near 40 kHz, below the
-poles of gb and vpr; slews vpr at 4 mV/us} 3440 -110 0 0 0.2 0.2 {}
+T {60 fF Miller capacitor: loop crossover near 20 kHz, well below the
+poles of gb and vpr; slews vpr at 2 mV/us. At 30 fF the loop rang
+at 38 kHz and lost only half its amplitude a cycle at typ} 3440 -110 0 0 0.2 0.2 {}
 
 T {==============================================================================
 Power-down clamps
