@@ -262,45 +262,47 @@ C {lab_pin.sym} 2420 -390 0 0 {name=l_mpd_s lab=vdda}
 C {lab_pin.sym} 2380 -360 0 0 {name=l_mpd_g lab=np}
 C {lab_pin.sym} 2420 -330 0 0 {name=l_mpd_d lab=np}
 C {lab_pin.sym} 2420 -360 0 0 {name=l_mpd_b lab=vdda}
-T {ten parallel units of MPS, deep weak inversion} 2460 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -220 0 0 {name=MNQC l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ten parallel MPS units, deep weak inversion} 2460 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -220 0 0 {name=MNQC l=1u w=2.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -250 0 0 {name=l_mnqc_d lab=nqc}
 C {lab_pin.sym} 1980 -220 0 0 {name=l_mnqc_g lab=nqc}
 C {lab_pin.sym} 2020 -190 0 0 {name=l_mnqc_s lab=nq}
 C {lab_pin.sym} 2020 -220 0 0 {name=l_mnqc_b lab=vss}
 T {cascode diode: with MNOC it holds MNO's drain at nq, since at
 fast_hot the stack runs near zero VGS and a drain 0.2 V higher tripled its copy} 1700 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -220 0 0 {name=MPS l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -220 0 0 {name=MPS l=10u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -250 0 0 {name=l_mps_s lab=vdda}
 C {lab_pin.sym} 2380 -220 0 0 {name=l_mps_g lab=np}
 C {lab_pin.sym} 2420 -190 0 0 {name=l_mps_d lab=nqc}
 C {lab_pin.sym} 2420 -220 0 0 {name=l_mps_b lab=vdda}
-T {one unit, 125 pA} 2460 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -80 0 0 {name=MNQ1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four units, 500 pA} 2460 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -80 0 0 {name=MNQ1 l=10u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -110 0 0 {name=l_mnq1_d lab=nq}
 C {lab_pin.sym} 2380 -80 0 0 {name=l_mnq1_g lab=nq}
 C {lab_pin.sym} 2420 -50 0 0 {name=l_mnq1_s lab=nq1}
 C {lab_pin.sym} 2420 -80 0 0 {name=l_mnq1_b lab=vss}
-T {four in series: at 125 pA a shorter stack runs at zero VGS at fast_hot} 2460 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 20 0 0 {name=MNQ2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four stacks of four in series: a shorter stack runs at zero VGS at
+fast_hot. Four times the current of MNO keeps nq fast enough to follow
+the reference settling, which it lagged by about 30 us as a single stack} 2460 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 20 0 0 {name=MNQ2 l=10u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -10 0 0 {name=l_mnq2_d lab=nq1}
 C {lab_pin.sym} 2380 20 0 0 {name=l_mnq2_g lab=nq}
 C {lab_pin.sym} 2420 50 0 0 {name=l_mnq2_s lab=nq2}
 C {lab_pin.sym} 2420 20 0 0 {name=l_mnq2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 120 0 0 {name=MNQ3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 120 0 0 {name=MNQ3 l=10u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 90 0 0 {name=l_mnq3_d lab=nq2}
 C {lab_pin.sym} 2380 120 0 0 {name=l_mnq3_g lab=nq}
 C {lab_pin.sym} 2420 150 0 0 {name=l_mnq3_s lab=nq3}
 C {lab_pin.sym} 2420 120 0 0 {name=l_mnq3_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 220 0 0 {name=MNQ4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 220 0 0 {name=MNQ4 l=10u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 190 0 0 {name=l_mnq4_d lab=nq3}
 C {lab_pin.sym} 2380 220 0 0 {name=l_mnq4_g lab=nq}
 C {lab_pin.sym} 2420 250 0 0 {name=l_mnq4_s lab=vss}
 C {lab_pin.sym} 2420 220 0 0 {name=l_mnq4_b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2400 340 0 0 {name=CK model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 340 0 0 {name=CK model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 310 0 0 {name=l_ck_t lab=nqc}
 C {lab_pin.sym} 2400 370 0 0 {name=l_ck_b lab=pdb}
-T {40 fF kick: the rising pdb lifts nqc, and through MNQC nq, above its
+T {120 fF kick: the rising pdb lifts nqc, and through MNQC nq, above its
 final level, so the sink outpulls MRR while the reference overshoots. With
 10 fF nd stayed wound up near 0.57 V for 50 us at slow_cold} 2440 330 0 0 0.2 0.2 {}
 
@@ -309,7 +311,7 @@ C {lab_pin.sym} 2920 -1230 0 0 {name=l_mno1_d lab=noc}
 C {lab_pin.sym} 2880 -1200 0 0 {name=l_mno1_g lab=nq}
 C {lab_pin.sym} 2920 -1170 0 0 {name=l_mno1_s lab=no1}
 C {lab_pin.sym} 2920 -1200 0 0 {name=l_mno1_b lab=vss}
-T {copy of the MNQ stack, sinks 125 pA from nd} 2960 -1210 0 0 0.2 0.2 {}
+T {one of the four MNQ stacks, sinks 125 pA from nd} 2960 -1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -1340 0 0 {name=MNOC l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -1370 0 0 {name=l_mnoc_d lab=nd}
 C {lab_pin.sym} 2880 -1340 0 0 {name=l_mnoc_g lab=nqc}
@@ -447,12 +449,12 @@ C {lab_pin.sym} 3420 -270 0 0 {name=l_mpl2_s lab=npl}
 C {lab_pin.sym} 3380 -240 0 0 {name=l_mpl2_g lab=vbp}
 C {lab_pin.sym} 3420 -210 0 0 {name=l_mpl2_d lab=vpr}
 C {lab_pin.sym} 3420 -240 0 0 {name=l_mpl2_b lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 3400 -100 0 0 {name=CC model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 -100 0 0 {name=CC model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 3400 -130 0 0 {name=l_cc_t lab=vpr}
 C {lab_pin.sym} 3400 -70 0 0 {name=l_cc_b lab=nd}
-T {60 fF Miller capacitor: loop crossover near 20 kHz, well below the
-poles of gb and vpr; slews vpr at 2 mV/us. At 30 fF the loop rang
-at 38 kHz and lost only half its amplitude a cycle at typ} 3440 -110 0 0 0.2 0.2 {}
+T {45 fF Miller capacitor, slewing vpr at 2.8 mV/us. At 30 fF the loop
+rang at 38 kHz and lost only half its amplitude a cycle at typ; at 60 fF
+the climb after a wound-up start ran past 150 us at slow_cold} 3440 -110 0 0 0.2 0.2 {}
 
 T {==============================================================================
 Power-down clamps
