@@ -16,14 +16,14 @@ proc generate {args} {
 
 test plain-dump {every node voltage becomes a nodeset value} -body {
     set text [generate [file join $cases op_dump_small.log]]
-    list [regexp {\.nodeset v\(out\)=0\.3368} $text] \
-         [regexp {\.nodeset v\(xdut\.xamp\.inp\)=0\.3078} $text] \
+    list [regexp {\.nodeset v\(out\)=0\.3367721} $text] \
+         [regexp {\.nodeset v\(xdut\.xamp\.inp\)=0\.3078000} $text] \
          [regexp {branch} $text]
 } -result {1 1 0}
 
 test renamed-dump {prefix and node rules rename, and drop the rest} -body {
     set text [generate [file join $cases op_dump_small.log] xdut.xamp.= xdut.= out=out,ox]
-    list [regexp {v\(inp\)=0\.3078} $text] [regexp {v\(ox\)=0\.3368} $text] \
+    list [regexp {v\(inp\)=0\.3078000} $text] [regexp {v\(ox\)=0\.3367721} $text] \
          [regexp {v\(vcm\)} $text] [regexp {xdut} $text]
 } -result {1 1 0 0}
 
