@@ -346,6 +346,36 @@ Clamp gate current.
   fast_hot. All clamps driven by pd are now minimum area. The pd bench's
   breakdown counts that current under the shifters, which drive pd.
 
+Bias nodes settled after 150 us.
+  With the first boosted buffer vcm settled 196, 165 and 203 us after
+  release and vpr 156, 190 and 259 us at typ, slow_cold and fast_hot
+  (``startup``, extracted core). The buffer's boost tail gave about 0.34 uA,
+  not the 1 uA intended (vcm rose 5.3 mV/us on about 65 pF), so vcm was
+  still slewing. The vpr servo rang at about 38 kHz with a 30 fF Miller
+  capacitor, and at release the overshooting reference spiked vpr, the
+  replica stack drove nd to 0.57 to 0.66 V and held vpr low for about 50 us.
+  Its single 125 pA sink mirror then lagged the reference's tail. Each
+  attempt below is the worst of the four start cases, typ / slow_cold /
+  fast_hot, in us.
+
+  ============================================== ================= =================
+  Attempt                                        vcm               vpr
+  ============================================== ================= =================
+  1: boost tail three times wider (9/2 um)       118.5/105.5/130.6 156.8/201.8/259.6
+  2: and Miller 60 fF, sink kick 40 fF           as 1              153.5/149.4/269.6
+  3: four-stack sink, kick 120 fF, Miller 45 fF  118.6/105.5/129.7 143.0/139.7/268.7
+  ============================================== ================= =================
+
+  Attempt 3 is kept. The boost adds about 0.6 uA only while fs is high and
+  the four-stack sink 375 pA while awake, power-down current at fast_hot
+  moves from 47.69 to 47.72 nA, and the stab and ac figures hold at the
+  three corners. Trials on private copies of the bench, a 0.15/5 um or
+  0.3/5 um MAW (the final vpr moved by 2 to 3 % at fast_hot) and an RC
+  filter on the MPL gate (time step too small on pd at slow_cold), were
+  dropped. vpr at fast_hot stays open: there it is only 36 mV, about
+  n phi_t, so its relative error follows the reference current's, and the
+  core's tail (about 46 us) leaves the reference 3.7 % high at 150 us.
+
 3.6 Sequencer and level shifter
 -------------------------------
 

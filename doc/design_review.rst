@@ -418,8 +418,9 @@ schematic.
        output 0.27 V of VSD at fast_hot
      - ``ac`` at typ and fast_hot (schematic)
    * - C3
-     - The buffer's tail is boosted by about 1 uA while fs is high, but vcm
-       still settles after 150 us (open, with B1)
+     - The buffer's tail is boosted by about 0.9 uA while fs is high, and
+       vcm settles within 1 % in 119, 106 and 130 us at typ, slow_cold and
+       fast_hot; vpr in 143 and 140 us, but 269 us at fast_hot (open there)
      - ``startup`` at the three corners
    * - C4
      - Centre shift 4.7 and 4.5 mV at typ and fast_hot, 47.5 mV at
