@@ -83,7 +83,8 @@ $(BUILD)/cosim/wake_seq_cosim.so: $(COSIM_RTL)
 # Starting values for the awake operating point
 # ------------------------------------------------------------------------------
 
-# Rewrites the committed .nodeset files at typ, slow_cold and fast_hot; run it
+# Rewrites the committed .nodeset files at typ, slow_cold and fast_hot, two runs
+# at a time; run it
 # after a change that moves the awake state far. Each file holds one block a
 # corner, chosen by the supply (1.08 V slow_cold, 1.32 V fast_hot, else typ)
 # with .if on the vdd parameter, whose last definition, the corner's, is the
@@ -126,10 +127,10 @@ nodeset: all
 	printf 'include = "signoff/ecg_channel.toml"\n[[bench]]\nname = "settle"\ndeck = "char/settle_dump.sp"\n[[bench]]\nname = "awake"\ndeck = "char/awake_op.sp"\n' \
 	    > $(NODESET_DIR)/config.toml
 	for corner in $(NODESET_CORNERS); do echo $$corner; done | \
-	xargs -P 3 -I {} signoff sim $(NODESET_DIR)/config.toml settle --corner {} --out $(NODESET_DIR)/settle_{}
+	xargs -P 2 -I {} signoff sim $(NODESET_DIR)/config.toml settle --corner {} --out $(NODESET_DIR)/settle_{}
 	$(call nodeset_file,nodeset_settle,$(NODESET_DIR)/settle.nodeset)
 	for corner in $(NODESET_CORNERS); do echo $$corner; done | \
-	xargs -P 3 -I {} signoff sim $(NODESET_DIR)/config.toml awake --corner {} --out $(NODESET_DIR)/awake_{}
+	xargs -P 2 -I {} signoff sim $(NODESET_DIR)/config.toml awake --corner {} --out $(NODESET_DIR)/awake_{}
 	$(call nodeset_file,nodeset_channel,benches/channel.nodeset)
 	$(call nodeset_file,nodeset_stab,benches/stab.nodeset)
 	$(call nodeset_file,nodeset_replicas,benches/ac_replicas.nodeset)
