@@ -83,9 +83,9 @@ $(BUILD)/cosim/wake_seq_cosim.so: $(COSIM_RTL)
 # Starting values for the awake operating point
 # ------------------------------------------------------------------------------
 
-# Rewrites the committed .nodeset files at typ, slow_cold and fast_hot, two runs
-# at a time; run it
-# after a change that moves the awake state far. Each file holds one block a
+# Rewrites the committed .nodeset files at typ, slow_cold and fast_hot, two
+# runs at a time; run it after a change that moves the awake state far.
+# Each file holds one block a
 # corner, chosen by the supply (1.08 V slow_cold, 1.32 V fast_hot, else typ)
 # with .if on the vdd parameter, whose last definition, the corner's, is the
 # one that ngspice uses. Two steps: the settled state of a woken channel

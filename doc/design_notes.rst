@@ -570,8 +570,27 @@ under Rest. Attempts 3 and 4 used the first bias cell and the single-gate
 NMOS chain. In attempt 5 the chains carry the inputs' net current of 425 fA
 at typ, far above I0 (81 fA), so their shot noise 2q(I + 2 I0) rises, and
 the inputs sit 155 mV below vcm. The 5 uVrms row is missed by 0.25 uVrms
-(5.23 uVrms in the sign-off run, on the extracted core), and the 3 uVrms
-stretch is out of reach on this architecture (design review, finding C7).
+(5.25 uVrms in the sign-off run of commit 4a94099, on the extracted core),
+and the 3 uVrms stretch is out of reach on this architecture (design review,
+finding C7).
+
+Attempt 6 replaced the pMOS follower of each pseudo-resistor cell by an
+NMOS follower and diode stack in an isolated p-well (body on its own
+source) with a pMOS diode to the gate, so the gate keeps its VSG up to a
+0.82 V midpoint at 1.08 V. With the bias cell's replica unchanged it gave
+4.49 uVrms at typ (``noise`` on the extracted core), a centre shift of
+10.6, 11.7 and 11.6 mV at typ, slow_cold and fast_hot against 47.5 mV at
+slow_cold before, I0 of 57, 40 and 165 fA, high-pass corners of 0.22, 0.33
+and 1.40 Hz, gain_10hz 39.996, 40.001 and 39.902 dB, and 47.85 nA in
+power-down at fast_hot. It was not merged. The start-up bench at slow_cold
+stopped with a time step too small 0.2 us into the 1 us supply ramp, first
+on the pd shifter's input and, with 1 ns first steps, in the isolation
+box's junction diode (``dinrevl``) in the ramp with pd high, and the
+settled-state deck behind the nodesets stopped in the same diode at
+slow_cold. The cell stays the candidate for the noise and centre-shift rows
+once the channel's transients run with it at every corner; a replica that
+copies the new cell let the servo oscillate until its Miller capacitor was
+raised from 30 to 120 fF.
 
 6. Crossings of the ranges
 ==========================
