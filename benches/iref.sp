@@ -19,7 +19,9 @@ SBCS reference current and line sensitivity
 * The transient starts from the trivial point at zero supply; a uic start
 * or a 10 us ramp stalled on the pd node in some mismatch samples, so the
 * supply rises over 100 us, the pd pin carries its wiring load and the step
-* is held to 0.5 us. The startup bench covers the fast ramps.
+* is held to 0.5 us. With a 0.1 us print step one sample still stalled 36 us
+* into the ramp, which a 10 ns print step, and so smaller first steps after
+* each breakpoint, cleared. The startup bench covers the fast ramps.
 * pdb follows vdda, or the vbp clamp would turn on at the top of the range.
 vsupply vdda 0 pwl(0 0 100u {vdd} 1m {vdd} 1.01m 1.08 1.5m 1.08 1.51m 1.32 2m 1.32)
 rpd     pd   0    1k
@@ -37,7 +39,7 @@ xbias  vdda 0 pd pdb nload vcm vbp vbpc vpr 0 bias
 .control
 set num_threads=1
 save i(vload) i(vsupply)
-tran 0.1u 2m 0 0.5u
+tran 0.01u 2m 0 0.5u
 
 * ------------------------------------------------------------------------------
 * Current at the end of each plateau

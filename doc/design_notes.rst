@@ -478,14 +478,16 @@ Clock edges set the time step.
   event, which then falls inside a long analog step, so it keeps the pad
   pulse (250 s a corner).
 
-Mismatch sample stalled after the bias change (open).
+Mismatch sample stalled after the bias change.
   With the servo's four-stack sink and the wider boost tail (Section 3.5),
   sample 27 of the iref bench stopped with a time step too small, reported
   on pd, 36 us into the 100 us supply ramp, so the stretch row
   iref_mismatch had no figure in the clean-clone CI run of commit 33035a7.
   The same 30 samples gave 3.16 % before that change. pd sits on 1 kOhm and
-  100 fF to vss there, so the node named is not where the trouble starts;
-  the sample is listed in ``signoff/pending``.
+  100 fF to vss there, so the node named is not where the trouble starts.
+  A 10 ns print step, and so smaller first steps after each breakpoint,
+  cleared it: 3.16 % over the 30 samples (``signoff sim
+  signoff/ecg_channel.toml iref --corner typ --samples 30``).
 
 Comparison in the control language.
   ``let x = a > b`` in an ngspice control block redirects output to a file
