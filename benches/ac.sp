@@ -83,7 +83,7 @@ xswlow    vdda 0 0 pdb rvcm sinln outlow  sinlp fast_settle
 bphit phit 0 v=8.617333e-5*(temper+273.15)
 
 * The input nodes sit on teraohms, where Newton's method alone often fails.
-* It converges from the settled state of the whole channel at the same
+* It converges from the awake DC point of the whole channel at the same
 * corner (make nodeset).
 .include stab.nodeset
 .include ac_replicas.nodeset

@@ -55,7 +55,7 @@ xen   sn eln electrode
 cload out 0 2p
 
 * The input nodes sit on teraohms, where Newton's method alone often fails.
-* It converges from the settled state of the whole channel at the same
+* It converges from the awake DC point of the whole channel at the same
 * corner (make nodeset).
 .include stab.nodeset
 

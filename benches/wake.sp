@@ -51,8 +51,8 @@ xen    sn eln electrode
 xdut   vdda vddd 0 elp eln out vcm pd fs ecg_channel
 cload  out 0 2p
 
-* Starting values for the awake operating point (the settled state of the
-* whole channel at the same corner, make nodeset), and the Newton steps that
+* Starting values for the awake operating point (the DC point of the whole
+* channel at the same corner, make nodeset), and the Newton steps that
 * the teraohm input nodes need. The femtoampere tolerance is set for the
 * operating point only, since it would stall the transient.
 .include channel.nodeset

@@ -304,9 +304,12 @@ Operating point at slow_cold.
   (``char/awake_op.sp``, which starts from the settled state and
   converges), written to seven decimals and with the fast-settle drivers
   kept. From four decimals, or without the drivers, Newton's method still
-  failed at slow_cold within 20000 steps. Each nodeset file holds one block
-  a corner, picked by ``.if`` on the vdd parameter. ``stab`` at slow_cold
-  now gives 89.97 and 57.76 degrees, and ``ac`` 39.99 dB and 100.8 dB.
+  failed at slow_cold within 20000 steps (private copies of the stab run's
+  deck with ``itl1=20000``). Each nodeset file holds one block a corner,
+  picked by ``.if`` on the vdd parameter. ``stab`` at slow_cold now gives
+  89.97 and 57.76 degrees, and ``ac`` 39.99 dB and 100.8 dB (``signoff sim
+  signoff/ecg_channel.toml stab --corner slow_cold`` and the same for
+  ``ac``, extracted core, commit d17572c).
 
 3.4 Wake-up
 -----------
@@ -318,6 +321,21 @@ Output still drifting at 15 ms.
   drift grew to 407 mV, because the chain's inner nodes and vpr were still
   far from their DC values when fast settle ended. The balanced chains and
   the boosted vcm buffer brought it to 32.3 mV (``wake`` at typ).
+
+Waveforms at slow_cold and fast_hot.
+  Private copies of the wake and channel decks of the CI run of commit
+  7250952, saving every bias node and both inputs, were read point by
+  point. In the wake bench vbp, vbpc, vpr and nd reach their final values
+  by 150 us after release and the inputs follow vcm within 0.2 mV while fs
+  is high. After ready the output moves steadily away from vcm, by 36 mV at
+  slow_cold and 21 mV at fast_hot at 10 ms for the positive offset, while
+  both inputs stay within 4 mV of vcm: the electrode relaxation below, read
+  in a working channel. In sleep the floating inputs follow the offset step
+  through Cin, to 147 mV above and 144 mV below ground at slow_cold. In the
+  channel bench the bias nodes are final by 0.2 ms, the inputs sit 3 to
+  4 mV under vcm at slow_cold and within 2 mV of it at fast_hot, drifting
+  toward their DC point over seconds, and the output carries only the test
+  signal about vcm.
 
 Electrode charge after fast settle (open).
   The remaining wake error changes sign with the offset polarity. Fast
@@ -356,7 +374,8 @@ Bias nodes settled after 150 us.
   replica stack drove nd to 0.57 to 0.66 V and held vpr low for about 50 us.
   Its single 125 pA sink mirror then lagged the reference's tail. Each
   attempt below is the worst of the four start cases, typ / slow_cold /
-  fast_hot, in us.
+  fast_hot, in us, from ``signoff sim signoff/ecg_channel.toml startup
+  --corner C`` on the extracted core.
 
   ============================================== ================= =================
   Attempt                                        vcm               vpr
@@ -456,27 +475,34 @@ Fast settle closed by an altered source.
 Stability bench took 14 minutes.
   Each ac analysis repeats the operating point. In the fast-settle state
   Newton's method ran its whole 100000 steps from the amplifying nodeset
-  (130 s a point) before gmin stepping found the state, five times a run.
-  The bench sets ``itl1=300`` for that state, so gmin stepping starts at
-  once and lands on the same point (to 1 uV at typ) in under 2 s. ``stab``
-  now takes 11 to 67 s at the three corners.
+  (130 s a point) before gmin stepping found the state, five times a run
+  (a private copy of the typ deck of the CI run of commit 6f018f9, timed by
+  ``rusage``). The bench sets ``itl1=300`` for that state, so gmin stepping
+  starts at once and lands on the same point (to 1 uV at typ) in under 2 s.
+  ``stab`` now takes 11 to 67 s at the three corners (``signoff sim
+  signoff/ecg_channel.toml stab --corner C``, commit d17572c).
 
 Wake bench started from the awake nodesets.
   The transient of the wake bench starts from the unpowered channel, where
   the awake nodesets only mislead Newton's method: its initial point took
   145 s for each offset polarity. ``itl1=300`` before the transient hands it
-  to gmin stepping, which takes 1 s.
+  to gmin stepping, which takes 1 s (both from a private copy of the typ
+  wake deck of the CI run of commit 6f018f9, timed by ``rusage``).
 
 Clock edges set the time step.
   The 32.768 kHz clock as an analog pulse with 20 ns edges put two
   breakpoints on every edge, after which ngspice restarted from picosecond
   steps: 24 time points an edge, most of the points of the wake bench and
-  5900 edges in the 90 ms channel bench (756 s at typ). An event-driven ring
-  (a latch and an inverter in ``benches/seq_harness.inc``) sets no analog
-  breakpoint, and the channel bench now takes 45 s. The wake bench with the
-  ring stopped at fast_hot with a time step too small at the sequencer's fs
-  event, which then falls inside a long analog step, so it keeps the pad
-  pulse (250 s a corner).
+  5900 edges in the 90 ms channel bench (756 s at typ in the CI run of
+  commit 6f018f9). An event-driven ring (a latch and an inverter in
+  ``benches/seq_harness.inc``) sets no analog breakpoint, and the channel
+  bench now takes 45 s (``signoff sim signoff/ecg_channel.toml channel
+  --corner typ``, commit 7a3f940). The wake bench with the ring stopped at
+  fast_hot with a time step too small at the sequencer's fs event, which
+  then falls inside a long analog step, so it keeps the pad pulse (250 s a
+  corner, ``signoff sim ... wake`` at typ and fast_hot, commit e4e5c1c). A
+  slower fs edge (10 ns) or a 1 ns sequencer delay did not clear the stall;
+  its cause inside the event scheduling is not known.
 
 Mismatch sample stalled after the bias change.
   With the servo's four-stack sink and the wider boost tail (Section 3.5),
@@ -589,9 +615,10 @@ Attempt 6 replaced the pMOS follower of each pseudo-resistor cell by an
 NMOS follower and diode stack in an isolated p-well (body on its own
 source) with a pMOS diode to the gate, so the gate keeps its VSG up to a
 0.82 V midpoint at 1.08 V. With the bias cell's replica unchanged it gave
-4.49 uVrms at typ (``noise`` on the extracted core), a centre shift of
-10.6, 11.7 and 11.6 mV at typ, slow_cold and fast_hot against 47.5 mV at
-slow_cold before, I0 of 57, 40 and 165 fA, high-pass corners of 0.22, 0.33
+4.49 uVrms at typ (``signoff sim signoff/ecg_channel.toml noise --corner
+typ`` on the extracted core, in a checkout of that cell), a centre shift of
+10.6, 11.7 and 11.6 mV at typ, slow_cold and fast_hot (``pseudo_res``)
+against 47.5 mV at slow_cold before, I0 of 57, 40 and 165 fA, high-pass corners of 0.22, 0.33
 and 1.40 Hz, gain_10hz 39.996, 40.001 and 39.902 dB, and 47.85 nA in
 power-down at fast_hot. It was not merged. The start-up bench at slow_cold
 stopped with a time step too small 0.2 us into the 1 us supply ramp, first
