@@ -386,10 +386,11 @@ schematic.
        times the gate current on its node, and nothing is drawn from vcm
      - ``ac`` at typ and fast_hot (schematic)
    * - B5
-     - 5.25 uVrms at typ (five attempts in the design notes), corner 0.53,
-       0.75 and 1.68 Hz, gain at 10 Hz 39.99, 39.99 and 39.87 dB at typ,
+     - 5.24 uVrms at typ (six attempts in the design notes), corner 0.54,
+       0.76 and 1.68 Hz, gain at 10 Hz 39.99, 39.99 and 39.87 dB at typ,
        slow_cold and fast_hot (open for noise)
-     - ``noise`` at typ; ``ac`` at the three corners
+     - ``noise`` at typ and ``ac`` at the three corners, ``.ci/run`` at
+       commit 28df1b2
    * - B6
      - Direct convergence at typ, slow_cold and fast_hot in ac, stab, noise
        and wake, from nodesets of the whole channel's DC point at each

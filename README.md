@@ -56,31 +56,28 @@ figure, and a blank that the row is not judged at that corner.
 |---|---|---|---|---|---|---|---|
 | gain_10hz | 39 to 41 dB | 39.99 | 39.99 | 39.87 | ac | extracted | met |
 | ota_gain | 58 dB min | 99.9 | 100.8 | 86.7 | ac | extracted | met |
-| noise | 5 uVrms max | 5.25 | | | noise | extracted | missed |
+| noise | 5 uVrms max | 5.24 | | | noise | extracted | missed |
 | phase_margin_amp | 45 deg min | 89.97 | 89.97 | 89.97 | stab | extracted | met |
 | phase_margin_settle | 45 deg min | 57.63 | 57.80 | 57.06 | stab | extracted | met |
 | iref | 7 to 14 nA | 9.76 | 9.23 | 10.16 | iref | extracted | met |
 | iref_line | 5 %/V max | 1.34 | 1.45 | 2.05 | iref | extracted | met |
 | startup | 7 to 14 nA | 9.76 | 9.23 | 10.16 | startup | extracted | met |
 | iref_mismatch (stretch) | 4 % max | 3.16 | | | iref | extracted | met |
-| wake_iref | 2 % max | 0.0011 | 0.00003 | 0.0026 | wake | extracted | met |
-| wake_out | 20 mV max | 33.4 | 37.0 | 32.3 | wake | extracted | missed |
+| wake_iref | 2 % max | 0.0003 | 0.00001 | 0.0027 | wake | extracted | met |
+| wake_out | 20 mV max | 32.6 | 37.0 | 30.1 | wake | extracted | missed |
 | pd_current | 50 nA max | | | 47.7 | pd | extracted | met |
 | active_power | 4.5 uW max | 2.68 | | | power | extracted | met |
 | function_typ | 39 to 41 dB | 39.95 | | | channel | extracted | met |
 | function | 39 to 41 dB | 39.95 | 39.95 | 39.92 | channel | extracted | met |
 
 Every figure in the table is from the sign-off run of `.ci/run` on a clean
-clone of commit 33035a7 (iref_mismatch from `signoff sim
-signoff/ecg_channel.toml iref --corner typ --samples 30` after the iref
-bench's print step was cut to 10 ns, which moves iref_line at typ from
-1.3407 to 1.3416 %/V), which runs each bench at each corner as above and
+clone of commit 28df1b2, which runs each bench at each corner as above and
 ended in SIGNOFF OPEN for the channel, with both planted faults caught, and
 SIGNOFF PASS for the drawn core. The figures behind the design-review rows
-come from the ac bench in the same run. Each input loses 426 fA at typ,
-157 fA at slow_cold and 778 fA at fast_hot, almost all of it gate current
+come from the ac bench in the same run. Each input loses 424 fA at typ,
+157 fA at slow_cold and 779 fA at fast_hot, almost all of it gate current
 of the pair, and the two inputs differ by 0.3, 0.03 and 7.8 fA against a
-chain zero-bias current I0 of 82, 78 and 207 fA. The high-pass corner is
+chain zero-bias current I0 of 82, 78 and 208 fA. The high-pass corner is
 0.54, 0.76 and 1.68 Hz, and vcm is 0.529, 0.522 and 0.533 V. The channel
 bench shows the output under a full-scale input (+/-3 mV) swinging from
 0.207 to 0.812 V at slow_cold, where the supply is 1.08 V. The sequencer
