@@ -10,7 +10,7 @@ CELLS      := sbcs bias ota fb_caps pseudo_res fast_settle level_shift
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist sizing cosim layout nodeset crossings test tcltest signoff main clean
+.PHONY: all setup netlist sizing cosim layout nodeset crossings plots test tcltest signoff main clean
 
 all: netlist sizing cosim layout
 
@@ -149,6 +149,32 @@ crossings: all
 	    --out $(BUILD)/crossings/$$0_$$1 > $(BUILD)/crossings/$$0_$$1.log 2>&1; \
 	    echo "$$0 $$1 exit $$?"'
 	grep -H '^row\|no figure\|failed' $(BUILD)/crossings/*.log
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ------------------------------------------------------------------------------
+
+# Each bench runs as in sign-off (the drawn core extracted), two at a time,
+# and writes its curve beside its log. A bench that misses a row still exits
+# non-zero, so the runs' status is not checked here: the drawing stops on
+# any curve file that is missing or short.
+PLOT_DIR   := $(BUILD)/plots
+PLOT_RUNS  := wake:typ ac:typ ac:slow_cold ac:fast_hot noise:typ
+PLOT_LABEL  = make plots at $(shell git describe --always --dirty)
+PYTHON_EXE ?= python3
+
+plots: all
+	bash scripts/setup.sh plots
+	rm -rf $(PLOT_DIR)
+	@mkdir -p $(PLOT_DIR) doc/plots
+	for run in $(PLOT_RUNS); do echo $${run/:/ }; done | \
+	xargs -P 2 -n 2 sh -c 'signoff sim -j 1 signoff/ecg_channel.toml $$0 --corner $$1 \
+	    --out $(PLOT_DIR)/$$0_$$1 > $(PLOT_DIR)/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	signoff sim -j 1 signoff/ecg_channel.toml iref --corner typ --at temp=0,27,70 --samples 0 \
+	    --out $(PLOT_DIR)/iref_typ > $(PLOT_DIR)/iref_typ.log 2>&1 || true
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/gds/sbcs.gds \
+	    $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $(PLOT_DIR)/core_layout.png
+	$(TCLSH) scripts/plots.tcl $(PLOT_DIR) doc/plots "$(PLOT_LABEL)"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -192,5 +192,8 @@ meas ac ota_gain_10hz_db find ota_db at=10
 let corner_level = gain_mid_db - 3
 meas ac hp_corner_hz when gain_db=corner_level rise=1
 meas ac lp_corner_hz when gain_db=corner_level fall=last
+
+* response for the datasheet curves (make plots)
+wrdata ac_response.txt gain_db ota_db
 .endc
 .end

@@ -85,6 +85,10 @@ end
 
 * the default solver: KLU gives wrong .noise results
 noise v(out) vsig dec 50 0.5 100 1
+
+* density for the datasheet curves (make plots)
+setplot noise1
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
 setplot noise2
 let vin_uvrms = 1e6 * inoise_total
 let vout_uvrms = 1e6 * onoise_total

@@ -111,6 +111,11 @@ foreach sign 1 -1
   let departure = abs(vo - $dc_value)
   meas tran departure_max max departure from=$&const.at_wake to=$&const.at_settled
 
+  * waveform for the datasheet curves (make plots)
+  if $sign > 0
+    wrdata wake_wave.txt vo v(fs) v(ready) iref
+  end
+
   * this polarity's figures, kept across the next run in variables
   let step = abs(out_wake - out_settled)
   let ready_error = abs(out_ready - out_settled)

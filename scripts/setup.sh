@@ -23,3 +23,10 @@ done
 
 # xschem needs its folder in HOME, which may be empty or unset.
 mkdir -p "${HOME:-/tmp}/.xschem"
+
+# gnuplot draws the datasheet curves of make plots, which CI does not run.
+if [ "${1:-}" = plots ] && ! command -v gnuplot >/dev/null 2>&1; then
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -q
+    apt-get install -y -q gnuplot-nox
+fi
