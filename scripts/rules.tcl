@@ -225,11 +225,12 @@ proc rules::latchup {flat metres_per_unit} {
 # ------------------------------------------------------------------------------
 
 # Facing edge pairs between the wide part of a layer (KLayout's
-# sized(-w/2).sized(w/2)) and the whole layer, as in the kit's deck (metal.sep(wide, space, projection_limits(run + 1 nm, nil))).
-# In a Manhattan layout only parallel edges that face each other can pass
-# the projection limit, so a pair is flagged when its space is below the
-# rule and the overlap of the two whole edges, the parallel run, exceeds the
-# run of the rule. Each gap is counted once, however many pairs share it.
+# sized(-w/2).sized(w/2)) and the whole layer, as in the kit's deck
+# (metal.sep(wide, space, projection_limits(run + 1 nm, nil))). In a
+# Manhattan layout only parallel edges that face each other can pass the
+# projection limit, so a pair is flagged when its space is below the rule
+# and the overlap of the two whole edges, the parallel run, exceeds the run
+# of the rule. Each gap is counted once, however many pairs share it.
 #
 # The deck runs sep with KLayout's default shielding, which drops the pair
 # whenever both lines are wide and also drops notches, so two 0.5 um Metal1
