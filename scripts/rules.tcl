@@ -2,9 +2,7 @@
 # ==============================================================================
 # rules.tcl  Latch-up and wide-line spacing rules on a GDS
 # ==============================================================================
-#
-# Usage: tclsh scripts/rules.tcl FILE.gds ?TOPCELL?
-#
+
 # Layers, derived layers and rule values follow the SG13G2 Layout Rules
 # (Sections 4.2, 5.16, 5.17, 5.25 and 7.2) and the kit's KLayout deck.
 
@@ -89,21 +87,21 @@ proc rules::distance2 {x y box} {
 }
 
 # Farthest point of a region from its nearest tie, by branch and bound on
-# boxes. A box is dropped once even its worst corner for the best single tie
-# is within the larger of the limit and the farthest point found so far;
-# distance to a box is convex, so no inner point can be farther than the
-# corners. Boxes stop splitting at one database unit, which bounds the error
-# of the verdict and of the reported distance to about one unit.
-proc rules::farthest {region ties limit} {
-    set bound [expr {double($limit) * $limit}]
+# boxes. Distance to a box is convex, so no point of a box lies farther from
+# a tie than its worst corner, and a box is dropped once that bound, for the
+# best single tie, does not pass the farthest point found so far. Boxes stop
+# splitting at one database unit, so the distance is low by at most about
+# one unit.
+proc rules::farthest {region ties} {
     set best -1.0
     set where {}
     set stack [concat {*}$region]
     while {[llength $stack]} {
         lassign [lrange $stack end-3 end] x0 y0 x1 y1
-        set stack [lrange $stack 0 end-4]
+        set stack [lreplace $stack[set stack {}] end-3 end]
         set corners [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1]
 
+        # bound and corner distances
         set upper 1e300
         set nearest {1e300 1e300 1e300 1e300}
         foreach tie $ties {
@@ -126,7 +124,8 @@ proc rules::farthest {region ties limit} {
             incr k
         }
 
-        if {$upper <= max($bound, $best) * (1 + 1e-12)} {
+        # split the longer side
+        if {$upper <= $best * (1 + 1e-12)} {
             continue
         }
         set width [expr {$x1 - $x0}]
@@ -135,14 +134,14 @@ proc rules::farthest {region ties limit} {
             continue
         }
         if {$width >= $height} {
-            set xm [expr {$x0 + $width / 2.0}]
-            lappend stack $x0 $y0 $xm $y1 $xm $y0 $x1 $y1
+            set middle [expr {$x0 + $width / 2.0}]
+            lappend stack $x0 $y0 $middle $y1 $middle $y0 $x1 $y1
         } else {
-            set ym [expr {$y0 + $height / 2.0}]
-            lappend stack $x0 $y0 $x1 $ym $x0 $ym $x1 $y1
+            set middle [expr {$y0 + $height / 2.0}]
+            lappend stack $x0 $y0 $x1 $middle $x0 $middle $x1 $y1
         }
     }
-    return [list $best {*}$where]
+    return [list [expr {$best < 1e299 ? sqrt($best) : -1}] {*}$where]
 }
 
 # Derived layers as written in the layout rules:
@@ -196,28 +195,37 @@ proc rules::latchup {flat metres_per_unit} {
         }
     }
 
+    # farthest point of each N+ region; ties beyond the limit from a
+    # region's bounding box cannot cover any of it
     set parts [manhattan::components $grid $nplus]
+    set limit2 [expr {double($limit) * $limit}]
     set found {}
+    set farthest {-1 {} {}}
     foreach part $parts {
         lassign [manhattan::bbox $part] left bottom right top
         set near [lmap tie $ties {
             lassign $tie x0 y0 x1 y1
             set dx [expr {max($x0 - $right, 0, $left - $x1)}]
             set dy [expr {max($y0 - $top, 0, $bottom - $y1)}]
-            if {double($dx) * $dx + double($dy) * $dy > double($limit) * $limit} continue
+            if {double($dx) * $dx + double($dy) * $dy > $limit2} continue
             set tie
         }]
-        lassign [farthest $part $near $limit] best x y
-        if {$best <= double($limit) * $limit * (1 + 1e-12)} {
+        lassign [farthest $part $near] distance x y
+        if {$distance >= 0 && $distance <= $limit} {
+            if {$distance > [lindex $farthest 0]} {
+                set farthest [list $distance $x $y]
+            }
             continue
         }
+
+        # out of reach: distance to the nearest of all ties
         set nearest 1e300
         foreach tie $ties {
             set nearest [expr {min($nearest, [distance2 $x $y $tie])}]
         }
         lappend found [list $x $y [expr {$nearest < 1e299 ? sqrt($nearest) : -1}] $part]
     }
-    return [dict create regions [llength $parts] ties [llength $ties] found $found]
+    return [dict create regions [llength $parts] ties [llength $ties] found $found farthest $farthest]
 }
 
 # ------------------------------------------------------------------------------
@@ -228,9 +236,10 @@ proc rules::latchup {flat metres_per_unit} {
 # sized(-w/2).sized(w/2)) and the whole layer, as in the kit's deck
 # (metal.sep(wide, space, projection_limits(run + 1 nm, nil))). In a
 # Manhattan layout only parallel edges that face each other can pass the
-# projection limit, so a pair is flagged when its space is below the rule
-# and the overlap of the two whole edges, the parallel run, exceeds the run
-# of the rule. Each gap is counted once, however many pairs share it.
+# projection limit, so a pair is flagged when its space (the distance
+# between the two edges) is below the rule and the overlap of the two whole
+# edges, the parallel run, exceeds the run of the rule. Each gap is counted
+# once, however many pairs share it.
 #
 # The deck runs sep with KLayout's default shielding, which drops the pair
 # whenever both lines are wide and also drops notches, so two 0.5 um Metal1
@@ -257,17 +266,17 @@ proc rules::facing {wide_edges edges space run} {
                 if {$sense > 0 && $gap >= $space} break
                 if {$sense < 0 && $other >= $level} break
                 if {$gap <= 0 || $gap >= $space} continue
-                set lo [expr {max($a, $c)}]
-                set hi [expr {min($b, $d)}]
-                if {$hi - $lo <= $run} continue
+                set start [expr {max($a, $c)}]
+                set stop [expr {min($b, $d)}]
+                if {$stop - $start <= $run} continue
                 set near [expr {min($level, $other)}]
                 set far [expr {max($level, $other)}]
                 if {$axis eq "y"} {
-                    set box [list $lo $near $hi $far]
+                    set box [list $start $near $stop $far]
                 } else {
-                    set box [list $near $lo $far $hi]
+                    set box [list $near $start $far $stop]
                 }
-                dict set found $box [list $gap [expr {$hi - $lo}]]
+                dict set found $box [list $gap [expr {$stop - $start}]]
             }
         }
     }
@@ -336,7 +345,8 @@ proc rules::main {arguments} {
     if {$shapes == 0} {
         error "$top holds no shapes on the checked layers"
     }
-    # DigiSub cuts the substrate into islands that this check does not model
+    # refused rather than passed, since DigiSub splits the substrate into
+    # islands that the tie search does not model
     if {[llength [layer $flat DigiSub]]} {
         error "$top uses DigiSub, whose substrate islands LU.b does not handle here"
     }
@@ -347,6 +357,11 @@ proc rules::main {arguments} {
     puts "rules: $path, top cell $top"
     puts [format "LU.b checked %d N+ regions in PWell against %d substrate ties" \
         [dict get $latchup regions] [dict get $latchup ties]]
+    lassign [dict get $latchup farthest] distance x y
+    if {$distance >= 0} {
+        puts [format "LU.b    farthest N+ point in reach (%s, %s) um, %s um from a substrate tie" \
+            [um $x $unit] [um $y $unit] [um $distance $unit]]
+    }
     foreach item [dict get $latchup found] {
         lassign $item x y distance part
         lassign [manhattan::bbox $part] x0 y0 x1 y1

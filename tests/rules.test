@@ -20,6 +20,7 @@ file mkdir $folder
 #   box LAYER x0 y0 x1 y1         boundary on LAYER ("8/0")
 #   polygon LAYER {x y ...}       closed by the writer
 #   path LAYER WIDTH TYPE {x y ...}
+#   text LAYER x y STRING
 #   sref CELL x y ?ANGLE? ?REFLECT?
 #   aref CELL x y COLUMNS ROWS PITCHX PITCHY
 
@@ -87,6 +88,11 @@ proc element {item} {
                 append text [record 0x1C 5 [real8 $angle]]
             }
             return $text[points [list $x $y]][record 0x11 0]
+        }
+        text {
+            lassign $rest layer x y string
+            lassign [split $layer /] number type
+            return [record 0x0C 0][record 0x0D 2 [int2 $number]][record 0x16 2 [int2 $type]][points [list $x $y]][record 0x19 6 $string][record 0x11 0]
         }
         aref {
             lassign $rest cell x y columns rows dx dy
@@ -171,10 +177,11 @@ test clean-layout {ties in reach and wide lines well spaced give two zeros} -bod
         [list [list box 67/0 30 0 42 20] [list box 67/0 42.7 0 43 20]]]]
 } -result {0 0}
 
-test clean-report {the report names the top cell and counts regions and ties} -body {
-    set text [check [write_layout clean_report [list top [concat [tie 0 0] [nplus 3 0]]]]]
-    list [regexp {top cell top} $text] [regexp {1 N\+ regions in PWell against 1 substrate ties} $text]
-} -result {1 1}
+test clean-report {the report names the top cell, counts regions and ties and gives the margin} -body {
+    set text [check [write_layout clean_report [list top [concat [tie 0 0] [nplus 3 0] {{text 8/25 0.5 5 vss}}]]]]
+    list [regexp {top cell top} $text] [regexp {1 N\+ regions in PWell against 1 substrate ties} $text] \
+         [regexp {farthest N\+ point in reach \(5\.000, [0-9.]+\) um, 4\.000 um from} $text]
+} -result {1 1 1}
 
 # ------------------------------------------------------------------------------
 # LU.b
@@ -227,6 +234,16 @@ test lu-b-nwell {N+ inside NWell is a well tie, not checked} -body {
 test lu-b-pwell-block {N+ under PWell.block is not in PWell} -body {
     figures lu_block [list top [concat [tie 0 0] [nplus 40 0] \
         [list [list box 46/21 39 -1 43 11]]]]
+} -result {0 0}
+
+test lu-b-pwell-drawn {drawn PWell over NWell makes the N+ area count} -body {
+    figures lu_pwell_drawn [list top [concat [tie 0 0] [nplus 40 0] \
+        [list [list box 31/0 39 -1 43 11] [list box 46/0 39 -1 43 11]]]]
+} -result {1 0}
+
+test lu-b-nsd-block {Activ under nSD.block is not N+} -body {
+    figures lu_nsd_block [list top [concat [tie 0 0] [nplus 40 0] \
+        [list [list box 7/21 39 -1 43 11]]]]
 } -result {0 0}
 
 test lu-b-tie-in-nwell {P+ inside NWell ties nothing to the substrate} -body {
@@ -437,6 +454,10 @@ test unknown-record {an unknown record type fails} -body {
 test non-manhattan {a 45-degree edge on a checked layer fails} -body {
     check [write_layout slanted [list top {{polygon 8/0 {0 0 2 0 2 1 1 2 0 2}}}]]
 } -returnCodes error -match glob -result {*non-Manhattan*}
+
+test digisub {a layout with DigiSub is refused, not passed} -body {
+    check [write_layout digisub [list top [concat [tie 0 0] [nplus 3 0] {{box 60/0 -5 -5 10 15}}]]]
+} -returnCodes error -match glob -result {*DigiSub*}
 
 test no-shapes {a top cell with nothing on the checked layers fails} -body {
     check [write_layout nothing [list top {{box 63/0 0 0 1 1}}]]
