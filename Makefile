@@ -10,9 +10,9 @@ CELLS      := sbcs bias ota fb_caps pseudo_res fast_settle level_shift
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist sizing cosim layout nodeset crossings test tcltest signoff main clean
+.PHONY: all setup netlist sizing cosim flow layout nodeset crossings test tcltest signoff main clean
 
-all: netlist sizing cosim layout
+all: netlist sizing cosim layout flow
 
 setup:
 	bash scripts/setup.sh
@@ -78,6 +78,26 @@ $(BUILD)/cosim/wake_seq_cosim.so: $(COSIM_RTL)
 	cd $(@D) && $(NGSPICE) vlnggen -- -sv -Wall --top-module wake_seq_cosim \
 	    $(abspath rtl/wake_seq.sv) wake_seq_cosim.v
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Sequencer through the OpenROAD flow
+# ------------------------------------------------------------------------------
+
+FLOW_WORK    := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/wake_seq/base
+FLOW_INPUTS  := rtl/wake_seq.sv $(wildcard flow/*) scripts/flow_run.tcl scripts/flow_timing.tcl
+KIT_CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+flow: $(FLOW_WORK)/wake_seq.spice
+
+# The flow starts afresh each time and leaves its slack reports in timing/
+$(FLOW_WORK)/timing/fast_hold.rpt: $(FLOW_INPUTS)
+	$(TCLSH) scripts/flow_run.tcl
+
+# Routed netlist as kit cells, for the leakage in the pd bench
+$(FLOW_WORK)/wake_seq.spice: $(FLOW_WORK)/timing/fast_hold.rpt scripts/flow_spice.tcl
+	$(TCLSH) scripts/flow_spice.tcl $(FLOW_RESULTS)/6_final.v $(KIT_CELLS) > $@.tmp
+	mv $@.tmp $@
 
 # ------------------------------------------------------------------------------
 # Starting values for the awake operating point

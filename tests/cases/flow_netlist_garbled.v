@@ -1,0 +1,7 @@
+module seq (a,
+    y);
+ input a;
+ output y;
+
+ sg13g2_inv_1 _1_ (.A(a),
+    .Y(y)

@@ -1,0 +1,8 @@
+module seq (a,
+    y);
+ input a;
+ output y;
+
+ sg13g2_nand9_1 _1_ (.A(a),
+    .Y(y));
+endmodule
