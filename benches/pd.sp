@@ -12,6 +12,7 @@
 .include ../build/netlist/fast_settle.spice
 .include ../build/netlist/level_shift.spice
 .include ../spice/ecg_channel.spice
+.include ../build/flow/wake_seq.spice
 .include electrodes.inc
 
 .param vdd=1.2 vddd=1.2
@@ -34,6 +35,24 @@ xep   sp elp electrode
 xen   sn eln electrode
 xdut  vdda vddd 0 elp eln out vcm pd fs ecg_channel
 cload out 0 2p
+
+* ------------------------------------------------------------------------------
+* Routed sequencer as kit cells on a vddd source of its own, pd high, clk low
+* ------------------------------------------------------------------------------
+
+* The sequencer is powered in a second run of its own, with its supply and
+* pd at their values from the operating point on. Powered in the channel's
+* run, it moved the channel's figures at typ by 6 %, and any ramp of its
+* supply stopped the run at slow_cold on a time step too small near 0.2 V.
+.param seq_on=0
+vddd_seq  vdds 0 {seq_on * vddd}
+vpd_seq   pdds 0 {seq_on * vddd}
+rpd_seq   pdds pd_seq 1k
+xcpd_seq  pd_seq 0 cparasitic C=5f
+vclk      clk 0 0
+xseq      clk fs_seq pd_seq ready_seq vdds 0 wake_seq
+cfs_seq   fs_seq 0 5f
+cready    ready_seq 0 10f
 
 * ------------------------------------------------------------------------------
 * The same blocks on supplies of their own, for the breakdown. The clamp
@@ -83,6 +102,24 @@ if down > 0.5
 else
   echo "pd: no figure, the channel is not held in power-down"
   echo "pd: pd_a $&pd_level V, out $&out_level V, vcm $&vcm_level V"
+end
+
+* sequencer leakage: the routed cells, held in reset
+alterparam seq_on = 1
+reset
+tran 1u 0.5m
+meas tran seq_avg avg i(vddd_seq) from=0.4m to=0.5m
+meas tran pd_pin avg v(pd_seq) from=0.4m to=0.5m
+meas tran seq_supply avg v(vdds) from=0.4m to=0.5m
+meas tran fs_level max v(fs_seq) from=0.4m to=0.5m
+meas tran ready_level max v(ready_seq) from=0.4m to=0.5m
+let seq_leak_na = -1e9 * seq_avg
+let reset = (pd_pin gt seq_supply - 0.05) * (fs_level lt 0.05) * (ready_level lt 0.05)
+if reset > 0.5
+  echo "vddd_leak_na = $&seq_leak_na"
+else
+  echo "pd: no sequencer figure, its outputs are not held low"
+  echo "pd: pd $&pd_pin V, fs $&fs_level V, ready $&ready_level V"
 end
 .endc
 .end
