@@ -66,4 +66,6 @@ test route-missing {missing metrics fail} -body {
     flow_figures::route_violations [file join $cases flow_route_none.json]
 } -returnCodes error -match glob -result {no metrics *}
 
+set failed $tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -45,4 +45,6 @@ test empty-library {a file with no subcircuit fails} -body {
     flow_spice::read_cells [file join $cases flow_netlist_good.v]
 } -returnCodes error -match glob -result {*no .subckt}
 
+set failed $tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

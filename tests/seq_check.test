@@ -175,4 +175,6 @@ test wave-missing {a missing file fails} -body {
     seq_check::read_wave [file join $cases seq_wave_none.txt]
 } -returnCodes error -match glob -result {no waveform *}
 
+set failed $tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]
