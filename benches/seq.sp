@@ -51,9 +51,9 @@ vsn    sn 0 {bench_cm - offset/2}
 xep    sp elp electrode
 xen    sn eln electrode
 
+* imon reads the model's reference current as 1 V at 10 nA, and is left open
 nchan  vdda 0 elp eln out vcm pd fs imon ecg_channel
 .model ecg_channel ecg_channel_model
-rimon  imon 0 1meg
 cload  out 0 2p
 
 .control

@@ -197,6 +197,7 @@ set vdda [sample $wave v(vdda) $awake]
 set vddd [sample $wave v(vddd) $awake]
 set vcm  [sample $wave v(vcm) $awake]
 set out  [sample $wave v(out) $awake]
+set iref [expr {[sample $wave v(imon) $awake] / 1e8}]
 set problems {}
 if {[regexp -line {Transient op} $log]} {
     lappend problems "the operating point came from the transient fallback"
@@ -210,8 +211,13 @@ if {$vcm < 0.1 || $vcm > $vdda - 0.1} {
 if {abs($out - $vcm) > 0.1} {
     lappend problems "out [format %.1f [expr {1e3 * ($out - $vcm)}]] mV from vcm"
 }
+if {$iref < 7e-9 || $iref > 14e-9} {
+    lappend problems "reference current [format %.2f [expr {1e9 * $iref}]] nA"
+}
+puts [format "seq: channel model at %.1f us, vcm %.3f V, out %+.1f mV from vcm, reference %.2f nA" \
+    [expr {1e6 * $awake}] $vcm [expr {1e3 * ($out - $vcm)}] [expr {1e9 * $iref}]]
 if {[llength $problems]} {
-    puts "seq: no figure, the channel is not awake 600 us after release: [join $problems {, }]"
+    puts "seq: no figure, the channel is not awake before ready is cleared: [join $problems {, }]"
     exit 0
 }
 
