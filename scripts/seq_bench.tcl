@@ -62,12 +62,14 @@ proc at {cycles} {
     expr {$::start + $cycles * $::period}
 }
 
-# pd: {rise fall} pairs; pd is high from the start until the first fall
+# pd pulses as rise and fall times. pd is high from the start until the
+# first release.
 set pdPulses {
     {22.5 24.5}
     {29.5 29.8}
     {47.5 47.8}
     {65.5 66.5}
+    {67.5 67.8}
     {78.5 80.5}
 }
 set firstRelease 2.5
@@ -90,7 +92,7 @@ proc pwl {name node points} {
     return "$text)\n"
 }
 
-# Edges of 20 ns, the later one starting at each time
+# Level steps with 20 ns edges, each starting at its time
 proc steps {initial times} {
     set level $initial
     set points [list [list 0 $level]]
@@ -264,9 +266,12 @@ seq_check::sequence pulse_during_fs $signals [pd_edge $pdFall 29.8] $settle $rea
 seq_check::clears pulse_clears_ready $signals [pd_edge $pdRise 47.5] ready $tolerance
 seq_check::sequence pulse_after_ready $signals [pd_edge $pdFall 47.8] $settle $ready $tolerance
 
+# Short pd pulse between the two synchroniser edges restarts the count
+seq_check::sequence pulse_during_sync $signals [pd_edge $pdFall 67.8] $settle $ready $tolerance {sync settle}
+
 # pd between fs falling and ready rising keeps ready low
+seq_check::holds gap_before_pd $signals [at 77.5] [pd_edge $pdRise 78.5] {fs 0 ready 0}
 seq_check::holds pd_in_gap $signals [pd_edge $pdRise 78.5] [pd_edge $pdFall 80.5] {fs 0 ready 0}
-seq_check::holds gap_before_pd $signals [at 77] [pd_edge $pdRise 78.5] {fs 0 ready 0}
 
 # Clock stopped low with fs high, then high before ready
 seq_check::sequence stopped_clock $signals [pd_edge $pdFall 80.5] $settle $ready $tolerance

@@ -174,7 +174,7 @@ proc seq_check::on_edge {name edge expected tolerance what} {
 
 # One sequence from a release of pd: fs on the second clock edge, high for
 # settle edges, ready on the ready-th edge after fs falls. A sequence that pd
-# cuts short is checked up to its sync part only.
+# cuts short is checked in the parts that it reaches.
 proc seq_check::sequence {prefix signals release settle ready tolerance {parts {sync settle ready}}} {
     set clocks [times [dict get $signals clk] rise]
     set fsRise [times [dict get $signals fs] rise]
@@ -194,6 +194,9 @@ proc seq_check::sequence {prefix signals release settle ready tolerance {parts {
 
     set fall [nth_after $fsFall $rise 1]
     on_edge ${prefix}_settle $fall [nth_after $clocks $rise $settle] $tolerance "fs fall"
+    if {"ready" ni $parts} {
+        return
+    }
     if {$fall eq ""} {
         record ${prefix}_ready 0 "no fs fall to count from"
         return

@@ -111,6 +111,12 @@ test sequence-sync-only {a sequence cut short is judged on its sync part} -body 
     outcome
 } -result {wake_sync 1}
 
+test sequence-sync-settle {ready is not judged where pd comes first} -body {
+    seq_check::reset
+    seq_check::sequence wake [signals 4 12 ""] [expr {2.5 * $period}] 8 6 1e-6 {sync settle}
+    outcome
+} -result {wake_sync 1 wake_settle 1}
+
 # ------------------------------------------------------------------------------
 # Clearing and holding
 # ------------------------------------------------------------------------------
