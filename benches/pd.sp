@@ -114,8 +114,8 @@ meas tran seq_supply avg v(vdds) from=0.4m to=0.5m
 meas tran fs_level max v(fs_seq) from=0.4m to=0.5m
 meas tran ready_level max v(ready_seq) from=0.4m to=0.5m
 let seq_leak_na = -1e9 * seq_avg
-let reset = (pd_pin gt seq_supply - 0.05) * (fs_level lt 0.05) * (ready_level lt 0.05)
-if reset > 0.5
+let held = (pd_pin gt seq_supply - 0.05) * (fs_level lt 0.05) * (ready_level lt 0.05)
+if held > 0.5
   echo "vddd_leak_na = $&seq_leak_na"
 else
   echo "pd: no sequencer figure, its outputs are not held low"

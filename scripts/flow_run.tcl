@@ -13,7 +13,7 @@ foreach folder {logs objects reports results} {
 }
 file delete -force [file join $work timing]
 
-# The flow prints its whole log, so it goes to a file
+# Flow, logged to a file
 cd $work
 set status [catch {
     exec make -f [file join $::env(FLOW_HOME) Makefile] \
