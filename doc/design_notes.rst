@@ -669,3 +669,42 @@ against 50 nA. The failures are listed here and in ``signoff/pending``.
 * pseudo_res: the centre shift is 50 mV at both 1.08 V, 0 C corners, as at
   slow_cold (47.5 mV on the ``pseudo_res`` bench), against 20 mV.
 
+
+7. Layout rules
+===============
+
+``scripts/rules.tcl`` reads the drawn core's GDS with its own reader
+(``scripts/gdsread.tcl``, flattening every SREF and AREF) and measures two
+rules of the SG13G2 Layout Rules (Sections 4.2, 5.16, 5.17, 5.25 and 7.2)
+on Manhattan boxes (``scripts/manhattan.tcl``). The ``rules`` bench runs it
+on ``build/gds/sbcs.gds``.
+
+* LU.b: N+ active in PWell is Activ over nSD (or Activ outside pSD) and
+  outside NWell. A substrate tie is P+ active outside NWell that carries a
+  contact. The farthest point of each N+ region from its nearest tie is
+  found by branch and bound on boxes with Euclidean distance, exact to one
+  database unit (1 nm). The kit's KLayout deck grows the ties in 0.5 um
+  octagonal steps and flags an N+ shape only when the grown ties miss it
+  entirely, so the script is the stricter of the two: it flags N+ at
+  20.01 um, a tie without a contact and a strip partly out of reach, which
+  the deck passes. A layout with DigiSub is refused with an error.
+* Wide-line space: wide parts are found by shrinking and growing each layer
+  by half the width limit, as the kit's deck does, and spaces are measured
+  between facing parallel edges whose common run exceeds the limit by at
+  least one database unit. The kit's deck runs its space checks with
+  KLayout's default shielding, which drops a violation between two wide
+  lines and drops notches: two 0.5 um Metal1 lines 0.2 um apart pass it.
+  The script counts these.
+
+``signoff sim signoff/ecg_channel.toml rules`` gives 0 LU.b and 0 wide-space
+violations on the drawn core (commit 2694cd0). Its 65 N+ regions lie at
+most 16.55 um from one of its 5 substrate ties, at (0.600, 15.900) um, and
+only Metal5 has wide parts, with 0.9 um of space against 0.24 um and no run
+above 10 um. The kit's deck, run on the same GDS for its tables latchup,
+metal1, metaln and topmetal2 on one thread, reports nothing either.
+``tests/rules.test`` holds 58 cases: a clean layout, each rule's limits
+just either side (spaces of 0.219 and 0.221 um beside a 0.31 um Metal1
+line, runs of 0.99 and 1.01 um, N+ at 19.99 and 20.01 um and diagonally at
+19.997 and 20.011 um, the 10 um and TopMetal2 cases), turned, mirrored and
+arrayed placements, and missing, empty, garbled, truncated and
+unknown-record files, each of which must fail.

@@ -1,0 +1,243 @@
+.. ==============================================================================
+.. datasheet.rst  ECG channel hard macro on IHP SG13G2
+.. ==============================================================================
+
+=============================================
+ECG Channel on IHP SG13G2: Datasheet
+=============================================
+
+1. Description
+==============
+
+The ECG channel is a capacitively coupled biopotential amplifier for a
+wearable patch. It amplifies the difference between two AC-coupled
+electrodes by 100 (40 dB) between a high-pass corner below 2 Hz and a
+low-pass corner near 350 Hz, and drives a single-ended output about its own
+reference vcm. A resistorless self-biased current source sets a 10 nA
+reference from which every bias of the channel is mirrored. A small
+sequencer on its own supply wakes the channel from full power-down: it
+synchronises the release of pd, shorts the pseudo-resistors through the
+fast-settle switches for eight clock cycles while the input capacitors
+charge to the electrode offset, and raises ready six cycles after it opens
+them. The macro uses only sg13_lv devices and runs from 1.08 to 1.32 V over
+0 to 70 C.
+
+The block diagram below shows the blocks and the signals between them.
+Each leaf cell is an xschem schematic, the two levels above them are SPICE
+subcircuits (``spice/amp.spice``, ``spice/ecg_channel.spice``), and the
+sequencer is SystemVerilog (``rtl/wake_seq.sv``).
+
+::
+
+                vddd domain                         vdda domain
+            +----------------+   pd    +-------------+  pd_a, pdb_a
+  pd  ----->|                |-------->| level_shift |-------------+----------+-----------+
+  clk ----->|   wake_seq     |   fs    +-------------+  fs_a       |          |           |
+  ready <---|                |-------->| level_shift |----+        v          v           v
+            +----------------+         +-------------+    |    +------+  +--------+  +---------+
+                                                          |    | sbcs |->|  bias  |->|   amp   |
+                                                          |    +------+  +--------+  |  ota    |
+                                                          |      10 nA   vbp vbpc    |  fb_caps|
+  elp ------------------------------------------------------------------------------>| 2 x     |--> out
+  eln ------------------------------------------------------------------------------>| pseudo_ |
+                                                          +------------------------->| res     |
+                                                                         vcm <-------| fast_   |
+                                                                                     | settle  |
+                                                                                     +---------+
+
+The amplifier is a two-stage Miller OTA with a 140/2.8 um nMOS input pair,
+in symmetric capacitive feedback with Cin = 60 pF and Cf = 0.6 pF of
+cap_cmim on each side. The non-inverting side closes on vcm, which the bias
+cell buffers at 0.53 V. Each pseudo-resistor is four balanced cells biased
+from vpr, a gate voltage that the bias cell servoes on a replica. The
+current source follows the symmetric topology of Design of an Ultra-Low-Power
+Current Source (Sections 3 to 5), and its core is drawn in common centroid
+(Section 8).
+
+2. Pin description
+==================
+
+The macro has the pins below. Digital pins are referred to vddd and analog
+pins to vdda.
+
+======= ========= ======== ====================================================
+Pin     Direction Domain   Function
+======= ========= ======== ====================================================
+vdda    supply             analog supply, 1.08 to 1.32 V
+vddd    supply             sequencer supply, 1.08 to 1.32 V, independent of vdda
+vss     ground             ground and substrate
+elp     input     vdda     positive electrode, AC coupled
+eln     input     vdda     negative electrode, AC coupled
+out     output    vdda     amplifier output about vcm, load up to 2 pF
+vcm     output    vdda     output reference for a converter, load 0 to 5 pF
+pd      input     vddd     power-down, high is off, asynchronous to clk
+clk     input     vddd     sequencer clock, 32.768 kHz
+ready   output    vddd     high once fast settle has ended and the output has settled
+======= ========= ======== ====================================================
+
+3. Operating conditions
+=======================
+
+The channel is specified under the conditions below. The electrical
+characteristics hold at the three corners of Section 4, which bound them.
+
+=============================== ================= ==========================
+Condition                       Range             Note
+=============================== ================= ==========================
+vdda                            1.08 to 1.32 V
+vddd                            1.08 to 1.32 V    either order against vdda
+Ambient temperature             0 to 70 C
+Electrode source                51 kOhm with 47 nF each electrode, in parallel
+Electrode offset                up to 300 mV      between elp and eln
+out load                        2 pF at most
+vcm load                        5 pF at most
+clk                             32.768 kHz
+=============================== ================= ==========================
+
+4. Electrical characteristics
+=============================
+
+4.1 Corners and sources
+-----------------------
+
+Every figure comes from a transistor-level bench of
+``signoff/ecg_channel.toml`` at three corners: typ (tt, vdda 1.20 V,
+27 C, vddd 1.20 V), slow_cold (ss, 1.08 V, 0 C, vddd 1.32 V, worst-case
+passives) and fast_hot (ff, 1.32 V, 70 C, vddd 1.08 V, best-case passives).
+Min and Max are the least and greatest figure over the three corners, and
+Typ is the figure at typ. In the Source column, extracted means that the
+current source core is its extracted layout and every other block its
+schematic, which is how sign-off simulates the channel; model means the
+Verilog-A model of Section 9. Unless a row says otherwise, the figures are
+from ``.ci/run`` on a clean clone of commit 31ecaa1, which runs
+``signoff run signoff/ecg_channel.toml``, every bench at every corner that
+its rows name.
+
+4.2 Amplifier
+-------------
+
+The table below gives the amplifier's figures with the electrode model at
+both inputs and 300 mV of electrode offset.
+
+=================================== ======= ======= ======= ====== ================================
+Parameter                           Min     Typ     Max     Unit   Source (bench, view)
+=================================== ======= ======= ======= ====== ================================
+Closed-loop gain at 10 Hz           39.87   39.99   39.99   dB     ac, extracted
+Gain in a woken channel, 40 Hz      39.92   39.95   39.95   dB     channel, extracted
+OTA open-loop gain                  86.7    99.9    100.8   dB     ac, extracted
+High-pass corner (-3 dB)            0.54    0.54    1.68    Hz     ac, extracted
+Low-pass corner (-3 dB)             335     366     366     Hz     ac, extracted
+Input-referred noise, 0.5 to 100 Hz         5.24            uVrms  noise, typ only, extracted
+Phase margin, amplifying            89.97   89.97   89.97   deg    stab, extracted
+Phase margin, fast settle           57.06   57.63   57.80   deg    stab, extracted
+Output under a +/-3 mV input, low   0.207   0.226   0.226   V      channel, extracted
+Output under a +/-3 mV input, high  0.812   0.823   0.823   V      channel, extracted
+vcm                                 0.522   0.529   0.533   V      ac, extracted
+Current out of each input           157     424     779     fA     ac, extracted
+=================================== ======= ======= ======= ====== ================================
+
+4.3 Reference and supply
+------------------------
+
+The table below gives the reference current, read at the bias mirror's
+input in a transient with the start-up acting, and the supply currents.
+
+=================================== ======= ======= ======= ====== ================================
+Parameter                           Min     Typ     Max     Unit   Source (bench, view)
+=================================== ======= ======= ======= ====== ================================
+Reference current                   9.23    9.76    10.16   nA     iref, extracted
+Reference line sensitivity          1.34    1.34    2.05    %/V    iref, extracted
+Reference after the worst start     9.23    9.76    10.16   nA     startup, extracted
+Reference mismatch, sigma/mean              3.16            %      iref, 30 samples at typ, extracted
+Active supply power                         2.68            uW     power, typ only, extracted
+Active supply current                       2.24            uA     power, typ only, extracted
+Power-down current, vdda                                    47.7   nA     pd, fast_hot only, extracted
+=================================== ======= ======= ======= ====== ================================
+
+5. Wake-up timing
+=================
+
+A falling pd starts the wake-up. The analog clamps release at once and the
+current source's start-up acts until its core current is near nominal. The
+sequencer passes the release through two flip-flops and then raises fs for
+eight clock cycles, during which the OTA buffers vcm onto both inputs and
+the input capacitors charge to the electrode offset. When fs falls the
+pseudo-resistors take over, and ready rises six cycles later. The table
+below gives the times from pd falling, at 32.768 kHz. The settling times
+are the worst of the startup bench's four start cases (a 10 ms and a 1 us
+supply ramp with pd low, a ramp with pd high then release, and a 1 us pd
+pulse).
+
+=============================================== ======= ======= ======= ====== ========================
+Event                                           Min     Typ     Max     Unit   Source (bench, view)
+=============================================== ======= ======= ======= ====== ========================
+Reference current within 2 % of final           155     160     179     us     startup, extracted
+vbp, vbpc and vcm within 1 % of final           111     119     130     us     startup, extracted
+vpr within 1 % of final                         140     143     269     us     startup, extracted
+fs high                                         57.0    57.0    57.0    us     wake, extracted
+fs low                                          301.1   301.1   301.1   us     wake, extracted
+ready high                                      484.2   484.2   484.2   us     wake, extracted
+Reference error at 500 us against 15 ms         0.00001 0.0003  0.0027  %      wake, extracted
+Output error at 500 us against 15 ms            30.1    32.6    37.0    mV     wake, extracted
+=============================================== ======= ======= ======= ====== ========================
+
+The sequencer's times depend only on the clock's phase against pd. The
+synchroniser gives fs high 31 to 61 us after release, fs low 275 to 305 us
+and ready 458 to 488 us, for any phase.
+
+6. Power-down and supply sequencing
+===================================
+
+pd high clamps every bias gate of the analog blocks (pMOS gates to vdda,
+nMOS gates to vss), holds out and vcm at vss through matched long nMOS
+devices, opens the fast-settle switches and clears the sequencer at once.
+Every path from vdda to vss then holds an off pMOS at zero gate-source
+voltage. pd must be high while either supply ramps. Each level shifter
+resolves to power-down asserted and fs open while vddd is absent, so a
+channel whose vddd is off stays in power-down. The electrode offset may
+change in power-down, since fast settle recharges the inputs at the next
+wake-up.
+
+7. Sequencer
+============
+
+wake_seq counts clock cycles after pd release. Its parameters are
+N_SETTLE (cycles with fs high, 8) and N_READY (cycles from fs falling to
+ready, 6). pd clears every flip-flop asynchronously, and only the first
+synchroniser flop sees the release.
+
+8. Drawn core
+=============
+
+The current source core (M1 to M10, start-up and clamps) is drawn by
+``layout/sbcs_core.tcl`` in Magic, with M1/M2, M3/M4, M8/M9 and the pMOS
+mirror in common centroid, and is 68.8 x 68.1 um (4686 um2).
+``signoff run signoff/sbcs_core.toml`` judges its DRC and LVS and the
+reference current on its extracted netlist (9.77, 9.24 and 10.16 nA at
+typ, slow_cold and fast_hot, ``.ci/run`` at commit 31ecaa1), and ended in
+SIGNOFF PASS.
+
+.. image:: plots/core_layout.png
+   :width: 60 %
+
+9. Behavioural model
+====================
+
+10. Typical curves
+==================
+
+The curves below are drawn by ``make plots`` (``scripts/plots.tcl`` and
+``scripts/layout_png.py``) from the benches' own runs, which write each
+curve beside their log. Each picture names the commit and the runs that
+made it in its lower left corner.
+
+.. image:: plots/gain.png
+
+.. image:: plots/noise.png
+
+.. image:: plots/wake.png
+
+.. image:: plots/iref.png
+
+11. Rows not met
+================
