@@ -12,7 +12,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup netlist sizing cosim layout nodeset crossings test tcltest signoff main clean
 
-all: netlist sizing cosim layout
+all: netlist sizing cosim layout model
 
 setup:
 	bash scripts/setup.sh
@@ -77,6 +77,21 @@ $(BUILD)/cosim/wake_seq_cosim.so: $(COSIM_RTL)
 	ln -s $(abspath rtl/wake_seq_cosim.sv) $(@D)/wake_seq_cosim.v
 	cd $(@D) && $(NGSPICE) vlnggen -- -sv -Wall --top-module wake_seq_cosim \
 	    $(abspath rtl/wake_seq.sv) wake_seq_cosim.v
+	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Verilog-A model of the channel
+# ------------------------------------------------------------------------------
+
+OPENVAF    ?= openvaf
+
+.PHONY: model
+
+model: $(BUILD)/model/ecg_channel.osdi
+
+$(BUILD)/model/ecg_channel.osdi: model/ecg_channel.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 	@test -s $@
 
 # ------------------------------------------------------------------------------
