@@ -85,7 +85,7 @@ $(BUILD)/cosim/wake_seq_cosim.so: $(COSIM_RTL)
 
 OPENVAF    ?= openvaf
 
-.PHONY: model
+.PHONY: model model-swing model-ecg
 
 model: $(BUILD)/model/ecg_channel.osdi
 
@@ -93,6 +93,26 @@ $(BUILD)/model/ecg_channel.osdi: model/ecg_channel.va
 	@mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
 	@test -s $@
+
+# Long records on the model, outside CI. Each takes its parameters from the
+# same block runs as the model bench, at typ, and prints its figures; the
+# results, failures too, go into the design notes.
+RECORD_DIR   := $(BUILD)/model_records
+RECORD_CELLS := $(foreach cell,$(CELLS),\"$(cell)\",)
+
+define record_config
+	@mkdir -p $(RECORD_DIR)
+	printf 'include = "signoff/ecg_channel.toml"\n[[bench]]\nname = "$(1)"\ncommand = "tclsh scripts/model_record.tcl $(1)"\ncell = [$(RECORD_CELLS)]\nminutes = 60\n' \
+	    > $(RECORD_DIR)/$(1).toml
+endef
+
+model-swing: all
+	$(call record_config,swing)
+	signoff sim $(RECORD_DIR)/swing.toml swing --corner typ --out $(RECORD_DIR)/swing
+
+model-ecg: all
+	$(call record_config,ecg)
+	signoff sim $(RECORD_DIR)/ecg.toml ecg --corner typ --out $(RECORD_DIR)/ecg
 
 # ------------------------------------------------------------------------------
 # Starting values for the awake operating point

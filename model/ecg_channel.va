@@ -47,14 +47,14 @@ module ecg_channel_model(vdda, vss, elp, eln, out, vcm, pd, fs, imon);
     // amplifier
     parameter real a0        = 1e5      from (1:inf);   // V/V, OTA DC gain
     parameter real f_unity   = 30e3     from (0:inf);   // Hz, OTA unity-gain frequency
-    parameter real i_out     = 1e-6     from (0:inf);   // A, OTA output current limit
+    parameter real sr_out    = 20e3     from (0:inf);   // V/s, OTA slew rate
     parameter real r_out     = 1e3      from (0:inf);   // Ohm, OTA output resistance
     parameter real r_pd      = 1e6      from (0:inf);   // Ohm, pull-down of out and vcm in power-down
 
     // pseudo-resistors
     parameter real g_pr      = 3e-12    from (0:inf);   // S, chain conductance at zero bias
-    parameter real v_fwd     = 1.0      from (0:inf);   // V, exponential slope voltage, terminal a above b
-    parameter real v_rev     = 1.0      from (0:inf);   // V, exponential slope voltage, terminal a below b
+    parameter real v_fwd     = 10.0     from (0:inf);   // V, knee of the chain current, terminal a above b
+    parameter real v_rev     = 10.0     from (0:inf);   // V, knee of the chain current, terminal a below b
     parameter real g_rec     = 0        from [0:inf);   // S, extra chain conductance just after fs falls
     parameter real tau_rec   = 100e-6   from (0:inf);   // s, decay of the extra conductance
     parameter real g_floor   = 1e-16    from [0:inf);   // S, numerical floor on each floating input
@@ -68,17 +68,23 @@ module ecg_channel_model(vdda, vss, elp, eln, out, vcm, pd, fs, imon);
     parameter real r_mon     = 1e8      from (0:inf);   // V/A, imon scale
 
     real awake, settle, bias, iref, target, chain_g, gsw, tau_pole;
-    real vn, vp, vd, mid, half, vo;
+    real vn, vp, vd, rate, mid, half, vo;
 
     // ------------------------------------------------------------------------
     // Chain current, conductance g at zero bias
     // ------------------------------------------------------------------------
 
+    // A balanced chain grows slower than linearly, and not equally in both
+    // directions; each side follows its own tanh, so the rectification that
+    // moves the output centre under a large swing is kept.
     analog function real chain;
         input v, g, vf, vr;
         real v, g, vf, vr;
         begin
-            chain = 0.5 * g * (vf * (exp(min(v / vf, 30.0)) - 1.0) - vr * (exp(min(-v / vr, 30.0)) - 1.0));
+            if (v > 0.0)
+                chain = g * vf * tanh(v / vf);
+            else
+                chain = g * vr * tanh(v / vr);
         end
     endfunction
 
@@ -115,15 +121,20 @@ module ecg_channel_model(vdda, vss, elp, eln, out, vcm, pd, fs, imon);
         vn = V(inn, vss);
         vd = vp - vn;
         tau_pole = a0 / (`M_TWO_PI * f_unity);
+        rate = (a0 * vd - V(ota_state, vcm)) / tau_pole;
+
+        // The slew limit acts on the integrating node, as the first stage's
+        // tail current does; limiting the output instead winds the state up
+        // and rings in the fast-settle loop.
         I(ota_state, vss) <+ tau_pole * ddt(V(ota_state, vss))
-                           + bias * (V(ota_state, vss) - V(vcm, vss) - a0 * vd)
+                           - bias * tau_pole * sr_out * tanh(rate / sr_out)
                            + (1.0 - bias) * V(ota_state, vss);
 
         // output stage, soft limits at the rails
         mid  = 0.5 * V(vdda, vss);
         half = max(mid, 1e-3);
         vo   = mid + half * tanh((V(ota_state, vss) - mid) / half);
-        I(out, vss) <+ bias * i_out * tanh((V(out, vss) - vo) / (i_out * r_out));
+        I(out, vss) <+ bias * (V(out, vss) - vo) / r_out;
         I(out, vss) <+ (1.0 - awake) * V(out, vss) / r_pd;
 
         // pseudo-resistors, extra conductance decaying after fs falls

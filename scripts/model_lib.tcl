@@ -210,10 +210,15 @@ vcme  cm 0 0.6
 xep   cm elp electrode
 xen   cm eln electrode
 
+* a third chain on the same gate bias, 20 mV above vcm, for its conductance
+erep  repa 0 vcm 0 1
+vrep  repd repa 20m
+xrep  repd vcm vpr 0 vdda vbp fs_a pseudo_res
+
 .control
 set num_threads=1
-save i(viref) v(vcm) v(vpr) v(out) v(fs) v(vddd)
-tran 0.5u 2m 0 2u
+save i(viref) v(vcm) v(vpr) v(out) v(fs) v(vddd) i(vrep)
+tran 0.5u 3m 0 2u
 let release_s = @RELEASE@
 let last = length(time) - 1
 let never = 1
@@ -285,6 +290,21 @@ let out_final = v(out)[last] - vcm_final
 echo "@out_slew = $&out_slew"
 echo "@v_step = $&v_step"
 echo "@out_final = $&out_final"
+
+* ------------------------------------------------------------------------------
+* Chain conductance after release: excess over its final value, and the
+* time constant that gives the same area
+* ------------------------------------------------------------------------------
+let chain = abs(i(vrep)) / 20m
+let g_end = chain[last]
+let start_rec = t_fs_fall + 2u
+let t_end = time[last]
+meas tran g_start find chain at=$&start_rec
+let excess = (chain - g_end) * (time ge start_rec)
+meas tran g_area integ excess from=$&start_rec to=$&t_end
+echo "@g_end = $&g_end"
+echo "@g_start = $&g_start"
+echo "@g_area = $&g_area"
 
 * every loop in regulation at the end
 let vpr_final = v(vpr)[last]
@@ -418,10 +438,21 @@ proc model::parameters {} {
     # is set to give the measured closed-loop bandwidth with its own
     # feedback factor Cf / (Cin + Cf).
     dict set card f_unity   [expr {[model::value $response lp_corner_hz] * ($c_in + $c_f) / $c_f}]
-    dict set card i_out     [expr {[model::value $settle out_slew] * ($c_in + [model::number $load])}]
+    dict set card sr_out    [model::value $settle out_slew]
     dict set card g_pr      [expr {2.0 * acos(-1.0) * [model::value $response hp_corner_hz] * $c_f}]
     dict set card r_switch  [model::value $caps r_switch]
     dict set card v_step    [model::value $settle v_step]
+
+    # chain recovery after fs falls, with the area of the measured excess
+    set g_end   [model::value $settle g_end]
+    set g_extra [expr {[model::value $settle g_start] - $g_end}]
+    set area    [model::value $settle g_area]
+    if {$g_extra > 0.05 * $g_end && $area > 0} {
+        dict set card g_rec   $g_extra
+        dict set card tau_rec [expr {$area / $g_extra}]
+    } else {
+        dict set card g_rec   0
+    }
     dict set card complete  1
     return [list $card $settle $response]
 }
@@ -522,10 +553,11 @@ echo "@t_wake = $&t_wake"
 echo "@fs_rise = $&fs_rise"
 echo "@fs_fall = $&fs_fall"
 echo "@ready_rise = $&ready_rise"
+write @NAME@.raw v(out) v(vcm)
 .endc
 .end
 }
-    return [model::run $name [string map [list @RELEASE@ $release @LOAD@ $load @DUT@ $dut @PROBE@ $probe @SAVE@ $saved] $body]]
+    return [model::run $name [string map [list @RELEASE@ $release @LOAD@ $load @DUT@ $dut @PROBE@ $probe @SAVE@ $saved @NAME@ $name] $body]]
 }
 
 proc model::wake_transistor {} {
@@ -550,4 +582,81 @@ proc model::working {values} {
                   && $vcm_settled > 0.4 && $vcm_settled < 0.7
                   && $iref_settled > 5e-9 && $iref_settled < 20e-9
                   && $fs_rise < $fs_fall && $fs_fall < $ready_rise && $ready_rise < 1.0}]
+}
+
+# ------------------------------------------------------------------------------
+# Pseudo-resistor shape for the long records
+# ------------------------------------------------------------------------------
+
+# Current of one chain against voltage, swept slowly about vcm as in the
+# pseudo_res bench, read at zero and at the full-scale output swing.
+proc model::chain_sweep {swing} {
+    return [model::run chain [string map [list @SWING@ $swing] {* Pseudo-resistor current against voltage
+.include "@HEADER@"
+.include "@CELLS@"
+
+vdda  vdda  0     pwl(0 0 1u {vdd})
+xsbcs vdda  0 0 vdda irefs sbcs
+viref irefs iref  0
+xbias vdda  0 0 vdda iref vcm vbp vbpc vpr 0 bias
+
+* Terminal a sits at vcm, b ramps from -0.5 V to +0.5 V about it over 100 ms
+* after 5 ms at rest, slowly enough that the midpoints follow.
+efa   fa  0   vcm 0 1
+va    fa  a   0
+vsw   sw  0   pwl(0 0 5m 0 10m -0.5 110m 0.5)
+eb    b   sw  vcm 0 1
+xdut  a b vpr 0 vdda vbp 0 pseudo_res
+
+* the start-up kick stalls the first steps at slow_cold with the default
+.options itl4=100
+
+.control
+set num_threads=1
+save v(a) v(b) i(va) v(vpr) v(vcm) i(viref)
+tran 0.1m 110m 0 2u
+linearize v(a) v(b) i(va) v(vpr) v(vcm) i(viref)
+let v = v(b)[100,1100] - v(a)[100,1100]
+let cur = -i(va)[100,1100]
+let mid = 500
+let step = @SWING@ * 1000
+let g0 = (cur[mid + 1] - cur[mid - 1]) / (v[mid + 1] - v[mid - 1])
+let i_pos = cur[mid + step] - cur[mid]
+let i_neg = cur[mid - step] - cur[mid]
+let vcm_end = v(vcm)[1100]
+let vpr_end = v(vpr)[1100]
+let iref_end = i(viref)[1100]
+let running = (iref_end gt 1n) * (vcm_end gt 0.4) * (vpr_end gt 0.005) * (vpr_end lt vcm_end)
+echo "@chain_g0 = $&g0"
+echo "@chain_pos = $&i_pos"
+echo "@chain_neg = $&i_neg"
+echo "@chain_running = $&running"
+.endc
+.end
+}]]
+}
+
+# Knee voltages of the model's chain, g vk tanh(v / vk) on each side, that
+# give the swept currents at +/- swing relative to the conductance at zero.
+# A side that grows no slower than linearly gets a 10 V knee, which is linear
+# over the output range.
+proc model::chain_shape {g0 positive negative swing} {
+    set knees {}
+    foreach current [list $positive $negative] {
+        set ratio [expr {abs($current) / ($g0 * $swing)}]
+        if {$ratio >= 0.9999} {
+            lappend knees 10.0
+            continue
+        }
+
+        # tanh(x) / x falls from 1 as x grows
+        set low 1e-6
+        set high 50.0
+        for {set i 0} {$i < 100} {incr i} {
+            set x [expr {0.5 * ($low + $high)}]
+            if {tanh($x) / $x > $ratio} { set low $x } else { set high $x }
+        }
+        lappend knees [expr {min($swing / $x, 10.0)}]
+    }
+    return $knees
 }
