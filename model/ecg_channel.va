@@ -58,6 +58,8 @@ module ecg_channel_model(vdda, vss, elp, eln, out, vcm, pd, fs, imon);
     parameter real g_rec     = 0        from [0:inf);   // S, extra chain conductance just after fs falls
     parameter real tau_rec   = 100e-6   from (0:inf);   // s, decay of the extra conductance
     parameter real g_floor   = 1e-16    from [0:inf);   // S, numerical floor on each floating input
+    parameter real i_sleep   = 0        from [0:inf);   // A, input leakage in power-down, input above vss
+    parameter real v_sleep   = 0.03     from (0:inf);   // V, slope voltage of that leakage, input below vss
 
     // fast settle
     parameter real r_switch  = 35e3     from (0:inf);   // Ohm, switch on-resistance
@@ -115,6 +117,13 @@ module ecg_channel_model(vdda, vss, elp, eln, out, vcm, pd, fs, imon);
         I(inn, out) <+ c_f * ddt(V(inn, out));
         I(inp, vss) <+ g_floor * V(inp, vss);
         I(inn, vss) <+ g_floor * V(inn, vss);
+
+        // In power-down the chains still join each input to out or vcm,
+        // both held at vss, and conduct like a diode: nanoamperes once the
+        // offset step drives an input below vss. That moves part of the
+        // offset charge before fast settle.
+        I(inp, vss) <+ (1.0 - awake) * i_sleep * (1.0 - exp(min(-V(inp, vss) / v_sleep, 40.0)));
+        I(inn, vss) <+ (1.0 - awake) * i_sleep * (1.0 - exp(min(-V(inn, vss) / v_sleep, 40.0)));
 
         // OTA, one pole with gain and bandwidth scaled by the bias
         vp = V(inp, vss);

@@ -319,6 +319,44 @@ echo "@regulated = $&regulated"
     return $values
 }
 
+# Current that leaves each amplifier input in power-down, with out and vcm
+# held at vss as their clamps hold them, at 0.1 V either side of vss.
+proc model::sleep_leak {} {
+    set values [model::run leak {* Amplifier inputs in power-down
+.include "@HEADER@"
+.include "@CELLS@"
+
+vdda  vdda 0 {vdd}
+vlo   lo   0 0
+vout  out  0 0
+vvcm  vcm  0 0
+
+* pd and the clamps asserted, fs low
+xota  vdda 0 vdda lo vdda vdda inp inn out  ota
+xresn inn out lo 0 vdda vdda lo             pseudo_res
+xresp inp vcm lo 0 vdda vdda lo             pseudo_res
+xfast vdda 0 lo lo vcm inn out inp          fast_settle
+
+vin   vi 0 0
+vp    vi inp 0
+vn    vi inn 0
+
+.control
+set num_threads=1
+dc vin -0.1 0.1 0.1
+let leak = (i(vp) + i(vn)) / 2
+let leak_below = leak[0]
+let leak_zero = leak[1]
+let leak_above = leak[2]
+echo "@leak_below = $&leak_below"
+echo "@leak_zero = $&leak_zero"
+echo "@leak_above = $&leak_above"
+.endc
+.end
+}]
+    return $values
+}
+
 # Closed-loop response at the awake DC point of the amplifier, as in the ac
 # bench, for the OTA gain and the corners.
 proc model::response {} {
@@ -421,6 +459,7 @@ proc model::parameters {} {
     set caps [model::capacitors $vcm]
     set c_in [model::value $caps c_in]
     set c_f  [model::value $caps c_f]
+    set leak [model::sleep_leak]
     set response [model::response]
     if {[model::value $response amplifying] < 0.5} {
         return [list $card $settle $response]
@@ -442,6 +481,14 @@ proc model::parameters {} {
     dict set card g_pr      [expr {2.0 * acos(-1.0) * [model::value $response hp_corner_hz] * $c_f}]
     dict set card r_switch  [model::value $caps r_switch]
     dict set card v_step    [model::value $settle v_step]
+
+    # power-down leakage of the inputs, a diode saturated above vss
+    set above [model::value $leak leak_above]
+    set below [model::value $leak leak_below]
+    if {$above > 0 && $below < 0} {
+        dict set card i_sleep $above
+        dict set card v_sleep [expr {0.1 / log(1.0 - $below / $above)}]
+    }
 
     # chain recovery after fs falls, with the area of the measured excess
     set g_end   [model::value $settle g_end]
