@@ -53,8 +53,8 @@ module ecg_channel_model(vdda, vss, elp, eln, out, vcm, pd, fs, imon);
 
     // pseudo-resistors
     parameter real g_pr      = 3e-12    from (0:inf);   // S, chain conductance at zero bias
-    parameter real v_fwd     = 10.0     from (0:inf);   // V, knee of the chain current, terminal a above b
-    parameter real v_rev     = 10.0     from (0:inf);   // V, knee of the chain current, terminal a below b
+    parameter real v_fwd     = 10.0     from (0:inf);   // V, knee of the chain current, input above the far end
+    parameter real v_rev     = 10.0     from (0:inf);   // V, knee of the chain current, input below the far end
     parameter real g_rec     = 0        from [0:inf);   // S, extra chain conductance just after fs falls
     parameter real tau_rec   = 100e-6   from (0:inf);   // s, decay of the extra conductance
     parameter real g_floor   = 1e-16    from [0:inf);   // S, numerical floor on each floating input

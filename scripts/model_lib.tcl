@@ -320,13 +320,16 @@ echo "@regulated = $&regulated"
 }
 
 # Current that leaves each amplifier input in power-down, with out and vcm
-# held at vss as their clamps hold them, at 0.1 V either side of vss.
+# held at vss as their clamps hold them, 150 us after each input is taken to
+# 0.1 V below and then above vss. A transient from zero supply is used
+# because the chains' inner nodes float in power-down, where the DC point
+# needed the transient fallback at slow_cold.
 proc model::sleep_leak {} {
     set values [model::run leak {* Amplifier inputs in power-down
 .include "@HEADER@"
 .include "@CELLS@"
 
-vdda  vdda 0 {vdd}
+vdda  vdda 0 pwl(0 0 10u {vdd})
 vlo   lo   0 0
 vout  out  0 0
 vvcm  vcm  0 0
@@ -337,19 +340,18 @@ xresn inn out lo 0 vdda vdda lo             pseudo_res
 xresp inp vcm lo 0 vdda vdda lo             pseudo_res
 xfast vdda 0 lo lo vcm inn out inp          fast_settle
 
-vin   vi 0 0
+vin   vi 0 pwl(0 0 50u 0 51u -0.1 200u -0.1 201u 0.1 350u 0.1)
 vp    vi inp 0
 vn    vi inn 0
 
 .control
 set num_threads=1
-dc vin -0.1 0.1 0.1
+save i(vp) i(vn)
+tran 0.1u 350u 0 1u
 let leak = (i(vp) + i(vn)) / 2
-let leak_below = leak[0]
-let leak_zero = leak[1]
-let leak_above = leak[2]
+meas tran leak_below find leak at=200u
+meas tran leak_above find leak at=350u
 echo "@leak_below = $&leak_below"
-echo "@leak_zero = $&leak_zero"
 echo "@leak_above = $&leak_above"
 .endc
 .end
