@@ -3,11 +3,10 @@
 # ==============================================================================
 
 # Usage: tclsh model_ecg.tcl FILE ?SECONDS? ?RATE?
-# Writes "time volts" lines of a differential lead signal for ngspice's
-# filesource. Each beat is a sum of Gaussian waves (P, Q, R, S, T), the beat
-# interval swings slowly with breathing, and the baseline wanders. Nothing
-# is random, so every run writes the same file.
+# Lines are "time volts", as ngspice's filesource reads them. Nothing is
+# random, so every run writes the same file.
 
+# Beat shape, rhythm and baseline wander
 namespace eval ecg {
     # amplitude (V), centre from the R peak (s), width (s)
     variable waves {

@@ -217,7 +217,7 @@ xrep  repd vcm vpr 0 vdda vbp fs_a pseudo_res
 
 .control
 set num_threads=1
-save i(viref) v(vcm) v(vpr) v(out) v(fs) v(vddd) i(vrep)
+save i(viref) v(vcm) v(vpr) v(out) v(fs) v(vddd) i(vrep) v(vbp) v(vbpc) v(xbias.nd) v(vdda)
 tran 0.5u 3m 0 2u
 let release_s = @RELEASE@
 let last = length(time) - 1
@@ -306,10 +306,16 @@ echo "@g_end = $&g_end"
 echo "@g_start = $&g_start"
 echo "@g_area = $&g_area"
 
-* every loop in regulation at the end
+* every loop in regulation at the end, as the startup bench judges them
 let vpr_final = v(vpr)[last]
+let vbp_final = v(vbp)[last]
+let vbpc_final = v(vbpc)[last]
+let nd_final = v(xbias.nd)[last]
+let vdda_final = v(vdda)[last]
 let regulated = (iref_final gt 1n) * (iref_final lt 1u) * (vcm_final gt 0.4) * (vcm_final lt 0.7)
-let regulated = regulated * (vpr_final gt 0.005) * (vpr_final lt vcm_final) * (abs(out_final) lt 0.05)
+let regulated = regulated * (vbp_final gt 0.3) * (vbp_final lt vdda_final - 0.15) * (vbpc_final gt 0.2) * (vbpc_final lt vbp_final)
+let regulated = regulated * (vpr_final gt 0.005) * (vpr_final lt vcm_final) * (nd_final gt 0.08) * (nd_final lt vcm_final - 0.1)
+let regulated = regulated * (abs(out_final) lt 0.05)
 let regulated = regulated * (t_fs_rise lt 1) * (t_fs_fall lt 1)
 echo "@vpr_final = $&vpr_final"
 echo "@regulated = $&regulated"

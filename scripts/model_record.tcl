@@ -97,13 +97,15 @@ let vo = v(out) - v(vcm)
 # Full-scale 1 Hz swing for 10 s
 # ------------------------------------------------------------------------------
 
+# The sine starts 3 s after release, ten high-pass time constants, so that
+# the rest level is not still carrying the wake-up.
 if {$mode eq "swing"} {
-    set values [record swing {vsig  sig 0 sin(0 3m 1 1)} 11 1m {
-meas tran rest avg vo from=0.5 to=1
-meas tran top max vo from=10 to=11
-meas tran bottom min vo from=10 to=11
-meas tran first_top max vo from=1 to=2
-meas tran first_bottom min vo from=1 to=2
+    set values [record swing {vsig  sig 0 sin(0 3m 1 3)} 13 1m {
+meas tran rest avg vo from=2.5 to=3
+meas tran top max vo from=12 to=13
+meas tran bottom min vo from=12 to=13
+meas tran first_top max vo from=3 to=4
+meas tran first_bottom min vo from=3 to=4
 let centre = (top + bottom) / 2 - rest
 let first_centre = (first_top + first_bottom) / 2 - rest
 echo "@rest = $&rest"
@@ -113,6 +115,7 @@ echo "@top = $&top"
 echo "@bottom = $&bottom"
 }]
     puts "centre_shift_mv = [format %.4g [expr {1e3 * abs([model::value $values centre])}]]"
+    puts "centre_offset_mv = [format %.4g [expr {1e3 * [model::value $values centre]}]]"
     puts "centre_first_cycle_mv = [format %.4g [expr {1e3 * [model::value $values first_centre]}]]"
     puts "swing_up_mv = [format %.4g [expr {1e3 * ([model::value $values top] - [model::value $values rest])}]]"
     puts "swing_down_mv = [format %.4g [expr {1e3 * ([model::value $values rest] - [model::value $values bottom])}]]"
