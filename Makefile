@@ -12,7 +12,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup netlist sizing cosim flow layout nodeset crossings plots test tcltest signoff main clean
 
-all: netlist sizing cosim layout flow
+all: netlist sizing cosim layout model flow
 
 setup:
 	bash scripts/setup.sh
@@ -98,6 +98,41 @@ $(FLOW_WORK)/timing/fast_hold.rpt: $(FLOW_INPUTS)
 $(FLOW_WORK)/wake_seq.spice: $(FLOW_WORK)/timing/fast_hold.rpt scripts/flow_spice.tcl
 	$(TCLSH) scripts/flow_spice.tcl $(FLOW_RESULTS)/6_final.v $(KIT_CELLS) > $@.tmp
 	mv $@.tmp $@
+
+# ------------------------------------------------------------------------------
+# Verilog-A model of the channel
+# ------------------------------------------------------------------------------
+
+OPENVAF    ?= openvaf
+
+.PHONY: model model-swing model-ecg
+
+model: $(BUILD)/model/ecg_channel.osdi
+
+$(BUILD)/model/ecg_channel.osdi: model/ecg_channel.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+	@test -s $@
+
+# Long records on the model, outside CI. Each takes its parameters from the
+# same block runs as the model bench, at typ, and prints its figures; the
+# results, failures too, go into the design notes.
+RECORD_DIR   := $(BUILD)/model_records
+RECORD_CELLS := $(foreach cell,$(CELLS),\"$(cell)\",)
+
+define record_config
+	@mkdir -p $(RECORD_DIR)
+	printf 'include = "signoff/ecg_channel.toml"\n[[bench]]\nname = "$(1)"\ncommand = "tclsh scripts/model_record.tcl $(1)"\ncell = [$(RECORD_CELLS)]\nminutes = 60\n' \
+	    > $(RECORD_DIR)/$(1).toml
+endef
+
+model-swing: all
+	$(call record_config,swing)
+	signoff sim $(RECORD_DIR)/swing.toml swing --corner typ --out $(RECORD_DIR)/swing
+
+model-ecg: all
+	$(call record_config,ecg)
+	signoff sim $(RECORD_DIR)/ecg.toml ecg --corner typ --out $(RECORD_DIR)/ecg
 
 # ------------------------------------------------------------------------------
 # Starting values for the awake operating point
