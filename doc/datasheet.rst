@@ -204,7 +204,48 @@ wake-up.
 wake_seq counts clock cycles after pd release. Its parameters are
 N_SETTLE (cycles with fs high, 8) and N_READY (cycles from fs falling to
 ready, 6). pd clears every flip-flop asynchronously, and only the first
-synchroniser flop sees the release.
+synchroniser flop sees the release. fs and ready are registered, so
+neither can glitch.
+
+The sequencer is taken through the kit's stock OpenROAD flow for
+sg13g2_stdcell by ``scripts/flow_run.tcl`` (``make flow``, part of the
+build), with the design configuration and constraints in ``flow/``. The
+routed block has 41 cells on a 100 x 100 um core, 8 of them flip-flops and
+11 of them delay cells added by hold repair. The table below gives its
+figures and those of its benches, all from runs at commit 60cddda.
+
+=================================== ========= ======= ===================================================
+Figure                              Value     Limit   Source
+=================================== ========= ======= ===================================================
+Routing violations                  0         0 max   ``signoff sim signoff/ecg_channel.toml flow``
+Worst setup slack, slow and fast    9.34 ns   0 min   same run, 5 % derate, SPEF of the routed block
+Worst hold slack, slow and fast     0.167 ns  0 min   same run
+Failed sequence checks              0         0 max   ``signoff sim signoff/ecg_channel.toml seq``
+Outputs x or z after a pd pulse     0         0 max   same run, Icarus reset test with clk stopped
+=================================== ========= ======= ===================================================
+
+The slow corner is the kit's 1.08 V, 125 C Liberty and the fast corner its
+1.32 V, -40 C one, which bound the channel's range. The setup slack is set
+by the 10 ns bound on pd's path to the resets. The ``seq`` bench runs the
+co-simulated sequencer around the channel's Verilog-A model (Section 9) and
+checks 24 named cases: the synchroniser delay, exactly eight cycles of fs,
+ready six cycles after fs falls, pd asserted at each step of the sequence
+clearing fs and ready at once, pd pulses shorter than a clock period
+restarting the sequence, and a stopped clock holding the outputs.
+
+The routed netlist, simulated as the kit's SPICE cells on vddd with pd high
+and clk low in the ``pd`` bench, draws the sequencer's supply current in
+power-down given below (``signoff sim signoff/ecg_channel.toml pd --corner
+CORNER`` at commit d7e2286).
+
+=================================== ======= ======= ======= ======
+Figure                              Min     Typ     Max     Unit
+=================================== ======= ======= ======= ======
+vddd current in power-down          1.92    9.94    228     nA
+=================================== ======= ======= ======= ======
+
+The delay cells of hold repair carry part of the 228 nA at fast_hot
+(70 C, vddd 1.08 V).
 
 8. Drawn core
 =============
@@ -222,6 +263,36 @@ SIGNOFF PASS.
 
 9. Behavioural model
 ====================
+
+``model/ecg_channel.va`` (module ecg_channel_model, compiled by OpenVAF
+with ``make model``) describes the channel's wake-up and band-pass response
+with smooth equations: the reference current's rise and start-up overshoot,
+the vcm buffer, a one-pole OTA with its slew limit, Cin and Cf, the
+fast-settle switches and the step they leave, the balanced chains and
+their recovery after fs falls, and the inputs' leakage in power-down. Its
+pins are (vdda, vss, elp, eln, out, vcm, pd, fs, imon), with pd and fs at
+logic levels on vddd, and imon gives the model's reference current as a
+voltage of 100 MOhm times the current (1 V at 10 nA).
+
+The ``model`` bench takes every circuit parameter from block runs at
+transistor level at the same corner, then wakes the transistor channel and
+the model on the wake bench's stimulus. The table below compares their
+wake-up times, each from pd release until the output stays within 20 mV of
+its value 15 ms later (``signoff sim signoff/ecg_channel.toml model
+--corner CORNER`` at commit e6a1dc3, drawn core extracted).
+
+=============================== ======= ========= ========= ====== =======
+Figure                          typ     slow_cold fast_hot  Unit   Limit
+=============================== ======= ========= ========= ====== =======
+Wake-up time, model             1828    2075      1051      us
+Wake-up time, transistors       1755    2093      975       us
+Wake-up time error              4.1     0.9       7.9       %      20 max
+Model reference current         9.76    9.23      10.16     nA     7 to 14
+=============================== ======= ========= ========= ====== =======
+
+The wake-up time to 20 mV is longer than the 500 us of the wake-up
+sequence, because the output's distance from its settled value at 500 us
+exceeds 20 mV (Section 11).
 
 10. Typical curves
 ==================
@@ -241,3 +312,29 @@ made it in its lower left corner.
 
 11. Rows not met
 ================
+
+The rows below are not met at this revision. Each stands in
+``signoff/pending`` with its reason, and ``doc/design_notes.rst`` records
+the attempts made on it.
+
+=============================== ====================================== ==========================================
+Row                             Best figure                            Limit
+=============================== ====================================== ==========================================
+Input-referred noise            5.24 uVrms at typ                      5 uVrms
+Output error 500 us after       32.6, 37.0 and 30.1 mV at typ,         20 mV
+release                         slow_cold and fast_hot
+vpr settling                    269 us at fast_hot (143 and 140 us     150 us
+                                at typ and slow_cold)
+Centre shift, full-scale 1 Hz   47.5 mV at slow_cold (4.7 and 4.5 mV   20 mV
+                                at typ and fast_hot, pseudo_res bench)
+Current out of each input       424 fA at typ, 779 fA at fast_hot      2 fA at typ, 20 fA at fast_hot
+High-pass corner window         0.54 Hz at typ, 1.68 Hz at fast_hot    0.05 to 0.5 Hz
+Macro area                      no drawn macro yet                     350 x 300 um
+=============================== ====================================== ==========================================
+
+The first two rows are rows of the specification. The others are budgets
+of the architecture and findings of the design review, judged by the
+benches' own figures. The output error comes from the electrode model: the
+60 pF input capacitors draw the offset's charge through 51 kOhm and 47 nF,
+whose 2.4 ms time constant outlasts fast settle.
+

@@ -708,3 +708,142 @@ line, runs of 0.99 and 1.01 um, N+ at 19.99 and 20.01 um and diagonally at
 19.997 and 20.011 um, the 10 um and TopMetal2 cases), turned, mirrored and
 arrayed placements, and missing, empty, garbled, truncated and
 unknown-record files, each of which must fail.
+
+8. Behavioural model
+====================
+
+``model/ecg_channel.va`` describes the channel as its equations: the
+reference current's rise and start-up overshoot after pd release, the vcm
+buffer slewing into the input capacitors, a one-pole OTA whose slew limit
+acts on its integrating node, real Cin and Cf, the fast-settle switches
+with the charge they leave when fs falls, balanced chains with tanh knees
+and a recovery conductance after fs falls, and the chains' diode-like
+leakage of the floating inputs in power-down. pd and fs act only through
+tanh steps and every settling is a ddt state, since OpenVAF compiles the
+event functions but simulates them wrongly.
+
+The ``model`` bench (``scripts/model_bench.tcl`` with
+``scripts/model_lib.tcl``) takes every circuit parameter from block runs at
+transistor level at the same corner: a wake-up of the sbcs and bias cells
+under the sequencer with an ammeter at iref and a spare chain, the
+capacitors at 1 kHz and the fast-settle switch resistance, the amplifier's
+inputs in power-down, and the ac response at the awake DC point. It then
+wakes the transistor channel and the model on the wake bench's stimulus
+(positive offset polarity) and compares their wake-up times, each the time
+from pd release until the output stays within 20 mV of its value 15 ms
+after release. Seven parameters keep their defaults because they are
+numerical or scaling values rather than circuit figures (v_edge 30 mV,
+r_vcm 10 kOhm, r_out 1 kOhm, r_pd 1 MOhm, g_floor 1e-16 S, tau_close 1 us
+and r_mon 100 MOhm). In the bench the chain knees stay at 10 V, which is
+linear; only the long records fit them from a chain sweep.
+
+The table below gives the bench's figures, from
+``signoff sim signoff/ecg_channel.toml model --corner CORNER`` at commit
+e6a1dc3 (drawn core extracted).
+
+============ ========== =============== ==================== ===========
+Corner       Iref (nA)  Model wake (us) Transistor wake (us) Error (%)
+============ ========== =============== ==================== ===========
+typ          9.763      1827.5          1754.9               4.14
+slow_cold    9.233      2074.6          2093.3               0.89
+fast_hot     10.161     1051.4          974.8                7.85
+============ ========== =============== ==================== ===========
+
+With S3 and S4 exchanged (the planted fault, applied to a copy with
+``make netlist layout``) the model's reference current moved to 0.127,
+0.0216 and 1.33 nA at the three corners and the bench gave no wake figure,
+since the blocks leave regulation.
+
+8.1 Failures met while building the model
+-----------------------------------------
+
+* fs never rose in the bench's own decks: ngspice took ``$ROOT`` in the
+  sequencer harness's library path literally, which signoff fills in only
+  for its own decks. The bench now writes a copy of the harness with the
+  path filled in.
+* ngspice errors went unnoticed, because ``\b`` in a Tcl regular expression
+  is a backspace. ``\y`` is used instead.
+* The first fit of the reference took the 1/e time of the start-up kick
+  (3.3 us after a 310 nA peak 0.3 us after release) and missed the slow
+  tail. The decay is now fitted to the time to settle within 2 % (about
+  150 us at typ), with the fs edges masked out.
+* At fast_hot the first model missed the row with 38.3 % (1348 us against
+  975 us). The OTA model limited the current at its output, and its state
+  wound up and rang by about 0.4 V during fast settle; moving the slew limit
+  onto the integrating node gave 1298 us (33 %). A probe run then showed
+  the transistor inputs discharging in sleep (inn from -148 to -21 mV
+  before release), because the chains conduct like a diode in power-down
+  (-70 nA at -0.1 V and 3.3 nA at +0.1 V at fast_hot). With that leakage,
+  taken from the amplifier's blocks in power-down, the model gives 1051 us
+  (7.85 %).
+* The leakage sweep as a DC sweep needed the transient fallback at
+  slow_cold, and the bench stopped there. It is now a transient from zero
+  supply, which gives the same values at fast_hot (-70.2 and 3.29 nA).
+* The swing record first had the chain's orientation reversed (2.49 mV),
+  then took its rest level while the wake-up still decayed (6.79 mV).
+* In the ECG record, ngspice's filesource shifts by the opposite sign of its
+  time offset, so the first QRS gains were misaligned (``timeoffset=1``).
+
+8.2 Long records
+----------------
+
+Two records too long for CI run on the model alone, with its parameters
+from the same block runs at typ:
+
+* ``make model-swing``: a +/-3 mV differential, 1 Hz input for 10 s,
+  starting 3 s after release. The output centre moves by -3.72 mV (swing
+  +275 / -283 mV), against -4.64 mV from
+  ``signoff sim signoff/ecg_channel.toml pseudo_res --corner typ
+  --schematic``. The first cycle's centre is -49.9 mV and decays with the
+  high-pass corner.
+* ``make model-ecg``: a 60 s synthetic ECG written by
+  ``scripts/model_ecg.tcl`` (deterministic, under ``build/``). 66 beats
+  pass with a QRS gain of 39.69 dB (39.65 to 39.73 dB), the output moving
+  from -38.4 to +115 mV about vcm.
+
+The model has no input gate current, so it does not show the slow drift of
+the inputs toward their DC point or the operating-point part of the centre
+shift. The wake comparison uses one offset polarity.
+
+9. Sequencer and flow
+=====================
+
+The ``seq`` bench (``scripts/seq_bench.tcl``, ``benches/seq.sp``) first runs
+an Icarus testbench (``benches/seq_reset_tb.sv``) that applies one pd pulse
+with clk stopped and counts outputs that are x or z, then co-simulates the
+sequencer (d_cosim with Verilator) around the Verilog-A model and checks 24
+named cases on its edges (``scripts/seq_check.tcl``). Before it judges any
+edge it requires no transient fallback, the supplies up, vcm off the rails,
+out within 100 mV of vcm and the model's reference current within 7 to
+14 nA. The planted fault "settle count compared one cycle early"
+(``tests/faults/settle_count_early.patch``) gives 9 failures in a patched
+copy rebuilt with ``make cosim``.
+
+The flow (``scripts/flow_run.tcl``, ``flow/``) runs the kit's stock
+OpenROAD flow with the slow and fast Liberty corners, a 0.1 ns hold margin
+and the kit settings of the tool traps, in about 40 s. OpenSTA then
+reports the worst setup and hold slack at each corner from the routed
+block's SPEF with a 5 % derate (``scripts/flow_timing.tcl``), and the
+``flow`` bench reads those reports (``scripts/flow_figures.tcl``). The
+routed netlist becomes a SPICE subcircuit of the kit's cells
+(``scripts/flow_spice.tcl``) for the ``pd`` bench.
+
+9.1 Failures met
+----------------
+
+* In the pd bench, the routed sequencer powered in the channel's own run
+  stopped ngspice at slow_cold with a time step too small, at 1.82 us on
+  pd and, with a pd source of its own, on the level shifter's input; a
+  supply ramp moved to 20 to 30 us stopped at 21.94 us on clk, and a DC
+  supply converged by gmin stepping but moved idd_na at typ from 2.6431 to
+  2.8054 nA. The sequencer is now powered only in a second 0.5 ms run of
+  the deck, and the channel's figures hold to about 0.03 %.
+* The sequence checks first counted 11 failures, all of the bench: the
+  observer clock's 1 ns edge put fs edges 0.3 ns ahead of the clock's
+  crossing (now 10 ps edges), a settle check was applied to a sequence that
+  a pd pulse cuts short (such sequences are judged only as far as they
+  reach), and a hold window began at the pd edge that clears ready (it now
+  starts 1 us later).
+* With the co-simulation library missing, ngspice went on after "Cannot
+  open shared library" and the bench counted 17 failures instead of
+  failing. That message now fails the run.

@@ -58,8 +58,8 @@ Benches are named as in ``signoff/ecg_channel.toml``.
      - ready rose at about 340 us, before the output settled at 450 us
      - serious
      - ready six cycles after fs falls
-     - ``wake`` prints ``out_error_ready_mv`` and ``t_ready_us``; the
-       sequencer's own bench is not built yet (listed in ``signoff/pending``)
+     - ``wake`` prints ``out_error_ready_mv`` and ``t_ready_us``; ``seq``
+       checks that ready rises six cycles after fs falls
    * - R6
      - An edge-triggered kick leaves the core off after a slow ramp with pd low
      - serious
@@ -112,7 +112,8 @@ Benches are named as in ``signoff/ecg_channel.toml``.
      - The co-simulated sequencer has no transistors, so its leakage reads low
      - minor
      - Routed netlist simulated as kit cells on vddd in the pd bench
-     - ``pd.vddd_leak_na``, pending until the flow exists (listed)
+     - ``pd.vddd_leak_na`` at every corner, from the routed netlist of
+       the flow
    * - R15
      - A sine applied right after ready carries the wake tails into the gain
      - minor
@@ -123,7 +124,7 @@ Benches are named as in ``signoff/ecg_channel.toml``.
      - minor
      - pd high while a supply ramps, shifters that resolve to power-down,
        fs gated with pdb in the fast-settle cell
-     - Icarus reset test of the sequencer, not built yet (listed)
+     - ``seq`` runs the Icarus reset test (``seq.unknown_outputs``)
    * - R17
      - An nMOS held at zero gate voltage leaks about a hundred times more
        than a pMOS at 70 C
@@ -371,8 +372,9 @@ schematic.
      - Run
    * - B1
      - The cascodes are biased from the reference node and vcm has no loop
-       that can rest at zero. vbp and vbpc settle in 79 to 110 us, but vcm
-       takes 165 to 203 us and vpr 156 to 259 us against 150 us (open)
+       that can rest at zero. vbp and vbpc settle in 79 to 111 us and vcm
+       in 106 to 130 us, but vpr takes 269 us at fast_hot against 150 us
+       (open there; 143 and 140 us at typ and slow_cold)
      - ``startup`` at the three corners
    * - B2
      - The fit refuses a railed, offset or distorted output. The channel
@@ -425,8 +427,10 @@ schematic.
      - ``startup`` at the three corners
    * - C4
      - Centre shift 4.7 and 4.5 mV at typ and fast_hot, 47.5 mV at
-       slow_cold (open at slow_cold)
-     - ``pseudo_res`` at the three corners (schematic)
+       slow_cold (open at slow_cold); the model's 10 s record gives
+       -3.72 mV at typ
+     - ``pseudo_res`` at the three corners (schematic); ``make
+       model-swing`` at commit e6a1dc3
    * - C5
      - Settle-loop unity gain 32.8 and 30.3 kHz, margins 57.6 and 57.1
        degrees at typ and fast_hot, 57.8 degrees at slow_cold
@@ -436,7 +440,7 @@ schematic.
      - ``noise`` at typ
    * - C8
      - vpr is clamped in power-down and has an anti-windup device, but
-       settles in 156 to 259 us (open, with B1)
+       settles in 269 us at fast_hot (open, with B1)
      - ``startup`` at the three corners
    * - C9
      - The wake and channel benches take 13 to 20 minutes at one corner on a

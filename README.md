@@ -69,12 +69,29 @@ figure, and a blank that the row is not judged at that corner.
 | active_power | 4.5 uW max | 2.68 | | | power | extracted | met |
 | function_typ | 39 to 41 dB | 39.95 | | | channel | extracted | met |
 | function | 39 to 41 dB | 39.95 | 39.95 | 39.92 | channel | extracted | met |
+| model_wake | 20 % max | 4.1 | 0.9 | 7.9 | model | extracted | met |
+| seq_bench | 0 max | 0 | | | seq | logic | met |
+| seq_reset | 0 max | 0 | | | seq | logic | met |
+| flow_violations | 0 max | 0 | | | flow | routed | met |
+| flow_setup_slack | 0 ns min | 9.34 | | | flow | routed | met |
+| flow_hold_slack | 0 ns min | 0.167 | | | flow | routed | met |
+| rule_latchup | 0 max | 0 | | | rules | drawn core | met |
+| rule_wide_space | 0 max | 0 | | | rules | drawn core | met |
+| goal: model.iref_na | 7 to 14 nA | 9.76 | 9.23 | 10.16 | model | extracted | met |
+| goal: pd.vddd_leak_na | none | 9.94 | 1.92 | 228 | pd | routed cells | recorded |
 
-Every figure in the table is from the sign-off run of `.ci/run` on a clean
-clone of commit 28df1b2, which runs each bench at each corner as above and
-ended in SIGNOFF OPEN for the channel, with both planted faults caught, and
-SIGNOFF PASS for the drawn core. The figures behind the design-review rows
-come from the ac bench in the same run. Each input loses 424 fA at typ,
+The figures of the first fifteen rows are from the sign-off run of
+`.ci/run` on a clean clone of commit 31ecaa1, which runs each bench at each
+corner as above and ended in SIGNOFF OPEN for the channel, with both
+planted faults of that revision caught, and SIGNOFF PASS for the drawn
+core. The model, seq, flow and rules figures are from
+`signoff sim signoff/ecg_channel.toml BENCH` at commit e6a1dc3 (model,
+each corner) and 60cddda (seq, flow, rules), and the sequencer's leakage
+from the pd bench at commit d7e2286. The seq and rules benches have no
+corners: seq co-simulates the RTL (logic), flow times the routed block at
+the kit's slow and fast Liberty corners (routed), and rules measures the
+drawn core's GDS. The figures behind the design-review rows
+come from the ac bench in the CI run. Each input loses 424 fA at typ,
 157 fA at slow_cold and 779 fA at fast_hot, almost all of it gate current
 of the pair, and the two inputs differ by 0.3, 0.03 and 7.8 fA against a
 chain zero-bias current I0 of 82, 78 and 208 fA. The high-pass corner is
@@ -85,6 +102,8 @@ raises fs 57 us, lowers it 301 us and raises ready 484 us after pd falls
 (wake at typ), and vcm settles within 1 % in 119, 106 and 130 us after
 release (startup). On the core alone, `signoff run signoff/sbcs_core.toml`
 judges DRC, LVS and the core's own reference row on the extracted layout.
+`doc/datasheet.rst` gives the channel's characteristics, timing and curves
+from the same runs.
 
 Every row that is not met at every corner stands in `signoff/pending` with
 its reason. Only `signoff run` decides whether the channel is signed off,
@@ -126,13 +145,20 @@ with an error. At this revision it does so, because the wake bench misses
 the output-error row at typ (listed in `signoff/pending`), while the channel
 bench meets its row.
 
+Three more targets run outside CI: `make plots` draws the datasheet's
+curves into `doc/plots/` from fresh bench runs (it installs gnuplot from
+Debian where it is missing), and `make model-swing` and `make model-ecg`
+run the long records on the Verilog-A model (a full-scale 1 Hz input for
+10 s and a 60 s synthetic ECG), whose results are in the design notes.
+
 The project needs these tools on the machine: `signoff` (the sign-off
 command, whose last line is SIGNOFF PASS only when everything is signed
 off), xschem, ngspice with its Verilator co-simulation script `vlnggen`,
-Verilator, Magic with the kit's set-up for the drawn core, and tclsh with
-tcllib. `scripts/setup.sh` installs tclsh, tcllib
-and make from Debian where they are missing, and stops with an error if
-another tool is absent.
+Verilator, Icarus Verilog, OpenVAF for the model, Yosys and OpenROAD with
+the OpenROAD flow scripts in `$FLOW_HOME` for the sequencer, Magic with the
+kit's set-up for the drawn core, and tclsh with tcllib. `scripts/setup.sh`
+installs tclsh, tcllib and make from Debian where they are missing, and
+stops with an error if another tool is absent.
 
 ## 5. Layout of the project
 
@@ -141,11 +167,13 @@ another tool is absent.
 | xschem | leaf cells: sbcs, bias, ota, fb_caps, pseudo_res, fast_settle, level_shift |
 | spice | levels above them: amp, ecg_channel |
 | rtl | the wake-up sequencer and its co-simulation wrapper |
+| flow | the sequencer's design configuration and constraints for the OpenROAD flow |
+| model | the Verilog-A model of the channel |
 | sizing | the Tcl sizing package for the current source |
 | layout | the Magic Tcl script that draws the current source core |
-| benches | ngspice testbenches, one per bench of `signoff/ecg_channel.toml` |
+| benches | ngspice testbenches and the sequencer's Icarus reset testbench |
 | char | characterisation decks for the kit's devices, and the settled-wake dump behind the nodesets |
-| scripts | the channel sine fit, the capacitor schematic generator, set-up |
+| scripts | the channel sine fit, the model, seq, flow and rules benches' commands, the flow run, the curves, the capacitor schematic generator, set-up |
 | tests | tcltest suites, their cases, and planted faults |
-| doc | design notes and the design review |
+| doc | the datasheet with its curves, design notes and the design review |
 | signoff | the configurations of the channel and of the drawn core, their locked limits and the pending list |
