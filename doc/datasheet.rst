@@ -212,7 +212,7 @@ sg13g2_stdcell by ``scripts/flow_run.tcl`` (``make flow``, part of the
 build), with the design configuration and constraints in ``flow/``. The
 routed block has 41 cells on a 100 x 100 um core, 8 of them flip-flops and
 11 of them delay cells added by hold repair. The table below gives its
-figures and those of its benches, all from runs at commit 60cddda.
+figures and those of its benches, all from runs at commit fbaefda.
 
 =================================== ========= ======= ===================================================
 Figure                              Value     Limit   Source

@@ -697,7 +697,7 @@ on ``build/gds/sbcs.gds``.
   The script counts these.
 
 ``signoff sim signoff/ecg_channel.toml rules`` gives 0 LU.b and 0 wide-space
-violations on the drawn core (commit 2694cd0). Its 65 N+ regions lie at
+violations on the drawn core (commit fbaefda). Its 65 N+ regions lie at
 most 16.55 um from one of its 5 substrate ties, at (0.600, 15.900) um, and
 only Metal5 has wide parts, with 0.9 um of space against 0.24 um and no run
 above 10 um. The kit's deck, run on the same GDS for its tables latchup,

@@ -47,7 +47,8 @@ proc model::run {name body} {
     variable root
     set deck [file join $dir $name.sp]
     set log  [file join $dir $name.log]
-    set text [string map [list @HEADER@ $header @CELLS@ $cells @ROOT@ $root @DIR@ $dir @KIT@ $::env(PDK_ROOT)/ihp-sg13g2] $body]
+    variable supplies
+    set text [string map [list @HEADER@ $header @CELLS@ $cells @ROOT@ $root @DIR@ $dir @KIT@ $::env(PDK_ROOT)/ihp-sg13g2 @SUPPLIES@ $supplies] $body]
     set channel [open $deck w]
     puts $channel $text
     close $channel
@@ -127,6 +128,12 @@ proc model::value {values key} {
 namespace eval model {
     variable release 0.5m
     variable load    2p
+    variable supplies {vdda  vdda 0 pwl(0 0 10u {vdd})
+vddd  vddd 0 pwl(0 0 10u {vddd})
+vpdd  pdd  0 pwl(0 0 10u {vddd} {release} {vddd} {release + 20n} 0)
+rpd   pdd  pd 1k
+xclk  clk vddd 0 seq_clock_pad
+xseq  pd clk fs ready vddd 0 seq_harness}
 }
 
 # Input and feedback capacitors from fb_caps, and the fast-settle switch
@@ -190,12 +197,7 @@ proc model::settling {} {
 .include "@KIT@/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .param release=@RELEASE@
 
-vdda  vdda 0 pwl(0 0 10u {vdd})
-vddd  vddd 0 pwl(0 0 10u {vddd})
-vpdd  pdd  0 pwl(0 0 10u {vddd} {release} {vddd} {release + 20n} 0)
-rpd   pdd  pd 1k
-xclk  clk vddd 0 seq_clock_pad
-xseq  pd clk fs ready vddd 0 seq_harness
+@SUPPLIES@
 
 * blocks of ecg_channel, with an ammeter at the reference
 xshpd vdda vddd 0 pd pd_a pdb_a level_shift
@@ -552,12 +554,7 @@ proc model::wake {name dut probe saved} {
 .include "@KIT@/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .param release=@RELEASE@ bench_cm=0.6 offset=0.3 polarity=1
 
-vdda  vdda 0 pwl(0 0 10u {vdd})
-vddd  vddd 0 pwl(0 0 10u {vddd})
-vpdd  pdd  0 pwl(0 0 10u {vddd} {release} {vddd} {release + 20n} 0)
-rpd   pdd  pd 1k
-xclk  clk vddd 0 seq_clock_pad
-xseq  pd clk fs ready vddd 0 seq_harness
+@SUPPLIES@
 
 vcm_e cm 0 {bench_cm}
 vofs  ofs 0 pwl(0 0 100u 0 110u {offset/2})

@@ -190,6 +190,7 @@ set yrange \[-0.1:1.3\]
 set y2range \[-2:14\]
 set y2tics
 set y2label 'Iref (nA)'
+set key right center opaque
 plot '$data' using 1:3 with lines lw 2 title 'fs', '$data' using 1:(\$4 * 0.9) with lines lw 2 title 'ready', \
      '$data' using 1:5 axes x1y2 with lines lw 2 title 'Iref'
 unset multiplot

@@ -86,8 +86,8 @@ corner as above and ended in SIGNOFF OPEN for the channel, with both
 planted faults of that revision caught, and SIGNOFF PASS for the drawn
 core. The model, seq, flow and rules figures are from
 `signoff sim signoff/ecg_channel.toml BENCH` at commit e6a1dc3 (model,
-each corner) and 60cddda (seq, flow, rules), and the sequencer's leakage
-from the pd bench at commit d7e2286. The seq and rules benches have no
+each corner) and fbaefda (seq, flow, rules), and the sequencer's leakage
+from the pd bench at commit d7e2286. The seq, flow and rules benches have no
 corners: seq co-simulates the RTL (logic), flow times the routed block at
 the kit's slow and fast Liberty corners (routed), and rules measures the
 drawn core's GDS. The figures behind the design-review rows
