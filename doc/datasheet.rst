@@ -87,7 +87,7 @@ Condition                       Range             Note
 vdda                            1.08 to 1.32 V
 vddd                            1.08 to 1.32 V    either order against vdda
 Ambient temperature             0 to 70 C
-Electrode source                51 kOhm with 47 nF each electrode, in parallel
+Electrode source                51 kOhm, 47 nF    in parallel, each electrode
 Electrode offset                up to 300 mV      between elp and eln
 out load                        2 pF at most
 vcm load                        5 pF at most
@@ -151,7 +151,7 @@ Reference after the worst start     9.23    9.76    10.16   nA     startup, extr
 Reference mismatch, sigma/mean              3.16            %      iref, 30 samples at typ, extracted
 Active supply power                         2.68            uW     power, typ only, extracted
 Active supply current                       2.24            uA     power, typ only, extracted
-Power-down current, vdda                                    47.7   nA     pd, fast_hot only, extracted
+Power-down current, vdda                            47.7    nA     pd, fast_hot only, extracted
 =================================== ======= ======= ======= ====== ================================
 
 5. Wake-up timing
@@ -321,8 +321,8 @@ the attempts made on it.
 Row                             Best figure                            Limit
 =============================== ====================================== ==========================================
 Input-referred noise            5.24 uVrms at typ                      5 uVrms
-Output error 500 us after       32.6, 37.0 and 30.1 mV at typ,         20 mV
-release                         slow_cold and fast_hot
+Output error at 500 us          32.6, 37.0 and 30.1 mV at typ,         20 mV
+                                slow_cold and fast_hot
 vpr settling                    269 us at fast_hot (143 and 140 us     150 us
                                 at typ and slow_cold)
 Centre shift, full-scale 1 Hz   47.5 mV at slow_cold (4.7 and 4.5 mV   20 mV
@@ -337,4 +337,10 @@ of the architecture and findings of the design review, judged by the
 benches' own figures. The output error comes from the electrode model: the
 60 pF input capacitors draw the offset's charge through 51 kOhm and 47 nF,
 whose 2.4 ms time constant outlasts fast settle.
+
+``signoff/pending`` also lists the input pair's drain-source voltage at
+fast_hot, the fast-settle switches' leakage, the spread of the output's DC
+level over mismatch, the failures at the crossings of the ranges (design
+notes, Section 6), and the second fault entry of "S3 and S4 exchanged",
+which signoff cannot aim at the goal on the model's reference current.
 

@@ -443,6 +443,7 @@ schematic.
        settles in 269 us at fast_hot (open, with B1)
      - ``startup`` at the three corners
    * - C9
-     - The wake and channel benches take 13 to 20 minutes at one corner on a
-       loaded machine (open)
+     - The longest bench, wake, takes about 250 s a corner and channel
+       about 45 s (``.ci/run`` at commit 31ecaa1, 420 s in all); the model
+       bench takes 168 s at typ (``signoff sim`` at commit fbaefda)
      - wall time of ``.ci/run``
