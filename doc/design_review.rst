@@ -445,5 +445,5 @@ schematic.
    * - C9
      - The longest bench, wake, takes about 250 s a corner and channel
        about 45 s (``.ci/run`` at commit 31ecaa1, 420 s in all); the model
-       bench takes 168 s at typ (``signoff sim`` at commit fbaefda)
+       bench takes 168 s at typ (``signoff sim`` at commit 32df947)
      - wall time of ``.ci/run``
