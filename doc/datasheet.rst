@@ -342,5 +342,8 @@ whose 2.4 ms time constant outlasts fast settle.
 fast_hot, the fast-settle switches' leakage, the spread of the output's DC
 level over mismatch, the failures at the crossings of the ranges (design
 notes, Section 6), and the second fault entry of "S3 and S4 exchanged",
-which signoff cannot aim at the goal on the model's reference current.
+which signoff cannot aim at the goal on the model's reference current,
+and the locked goal on the sequencer's leakage, whose bench figure
+signoff's goals check does not find (the stretch row vddd_leak reports the
+same figure).
 

@@ -847,3 +847,14 @@ routed netlist becomes a SPICE subcircuit of the kit's cells
 * With the co-simulation library missing, ngspice went on after "Cannot
   open shared library" and the bench counted 17 failures instead of
   failing. That message now fails the run.
+* The first whole sign-off run with the model and the routed sequencer
+  (``.ci/run`` at commit 02c2e17) failed its goals check: a run of kind
+  models lists only its rows' figures (spec.ROW), so neither the goal on
+  model.iref_na nor the locked goal on pd.vddd_leak_na found its figure,
+  although the model and pd benches printed both. The model's reference
+  current now stands in a row of its own (model_iref, 7 to 14 nA), which
+  the goal bounds as spec.model_iref and the second entry of the planted
+  fault "S3 and S4 exchanged" names. The leakage stands in a stretch row
+  (vddd_leak) at every corner, and the locked goal stays in
+  ``signoff/pending`` with a tool reason, since only the locked file can
+  rename its figure.

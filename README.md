@@ -77,8 +77,8 @@ figure, and a blank that the row is not judged at that corner.
 | flow_hold_slack | 0 ns min | 0.167 | | | flow | routed | met |
 | rule_latchup | 0 max | 0 | | | rules | drawn core | met |
 | rule_wide_space | 0 max | 0 | | | rules | drawn core | met |
-| goal: model.iref_na | 7 to 14 nA | 9.76 | 9.23 | 10.16 | model | extracted | met |
-| goal: pd.vddd_leak_na | none | 9.94 | 1.92 | 228 | pd | routed cells | recorded |
+| model_iref (and its goal) | 7 to 14 nA | 9.76 | 9.23 | 10.16 | model | extracted | met |
+| vddd_leak (stretch) | reported | 9.94 | 1.92 | 228 | pd | routed cells | reported |
 
 The figures of the first fifteen rows are from the sign-off run of
 `.ci/run` on a clean clone of commit 31ecaa1, which runs each bench at each
