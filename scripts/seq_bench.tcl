@@ -144,34 +144,20 @@ if {[file normalize $::env(SIGNOFF_HEADER)] ne [file normalize [file join $work 
 }
 spill [file join $work seq.sp] [expand [slurp [file join $root benches seq.sp]]]
 
-# The channel model is loaded here, once, whatever signoff's start-up file
-# holds. Without it the reset figure still stands and the edge checks give
+# signoff's start-up file loads the channel model with the kit's devices.
+# Without the model the reset figure still stands and the edge checks give
 # no figure.
 set model [file join $root build model ecg_channel.osdi]
 if {![file readable $model]} {
     puts "seq: no figure for the edge checks, build/model/ecg_channel.osdi is missing"
     exit 0
 }
-set init {}
-if {[info exists ::env(SPICE_USERINIT_DIR)] && [file readable [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
-    foreach line [split [slurp [file join $::env(SPICE_USERINIT_DIR) .spiceinit]] "\n"] {
-        if {![string match *ecg_channel.osdi* $line]} { lappend init $line }
-    }
-} else {
-    lappend init "set num_threads=1"
-    foreach path [lsort [glob [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
-        lappend init "osdi '$path'"
-    }
-}
-lappend init "osdi '$model'"
-spill [file join $work .spiceinit] [join $init "\n"]\n
 
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 
 cd $work
-set ::env(SPICE_USERINIT_DIR) $work
 file delete seq_wave.txt
 set status [catch {exec ngspice -b seq.sp > seq.log 2>@1}]
 set log [slurp seq.log]
