@@ -447,3 +447,23 @@ schematic.
        about 45 s (``.ci/run`` at commit 31ecaa1, 420 s in all); the model
        bench takes 168 s at typ (``signoff sim`` at commit 32df947)
      - wall time of ``.ci/run``
+
+6. Review of the datasheet
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Datasheet said fs stays open without vddd and that its three corners
+       bound the characteristics
+     - minor
+     - Sections 3 and 6 corrected: tail boost on without vddd; Min and Max
+       cover the three corners only
+     - none, documents only
