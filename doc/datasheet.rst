@@ -79,8 +79,7 @@ ready   output    vddd     high once fast settle has ended and the output has se
 =======================
 
 The channel is specified under the conditions below. The Min and Max of
-Section 4 cover its three corners only, which pair slow transistors and the
-low supply with cold and fast transistors and the high supply with hot. At
+Sections 4 and 5 cover only the three corners defined in Section 4.1. At
 other crossings of supply, temperature and transistor corner, vcm, the band
 edges and the output range move beyond them.
 
@@ -196,12 +195,12 @@ nMOS gates to vss), holds out and vcm at vss through matched long nMOS
 devices, opens the fast-settle switches and clears the sequencer at once.
 Every path from vdda to vss then holds an off pMOS at zero gate-source
 voltage. pd must be high while either supply ramps. While vddd is absent
-both level shifters resolve high, so the channel is held in power-down and
-its fast-settle switches, whose drive is gated by power-down, stay open,
-but the vcm buffer's tail-boost switch is closed. The channel's vdda
-current then exceeds the power-down current of Section 4.3, which holds
-with vddd in its range and pd high. The electrode offset may change in
-power-down, since fast settle recharges the inputs at the next wake-up.
+both level shifters resolve high: the channel is held in power-down as
+above, but the vcm buffer's tail-boost switch, which fs drives alone, is
+closed. The channel's vdda current then exceeds the power-down current of
+Section 4.3, which holds with vddd in its range and pd high. The electrode
+offset may change in power-down, since fast settle recharges the inputs at
+the next wake-up.
 
 7. Sequencer
 ============
